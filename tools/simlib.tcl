@@ -1,0 +1,131 @@
+# Simulation helpers
+
+namespace eval simlib {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Read the corners of the limits file
+proc simlib::corners {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root signoff redtow.limits.toml]
+    }
+    if {![file readable $path]} {
+        error "corner table $path is missing"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set corners [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} {
+                dict set corners [dict get $current name] $current
+            }
+            set current [expr {$line eq {[[corner]]} ? [dict create res typ cap typ hbt typ] : ""}]
+            continue
+        }
+        if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            continue
+        }
+        if {$key eq "params"} {
+            foreach {- name number} [regexp -all -inline {(\w+)\s*=\s*([-0-9.eE+]+)} $value] {
+                dict set current param.$name $number
+            }
+        } else {
+            dict set current $key [string trim $value {"}]
+        }
+    }
+    if {$current ne ""} {
+        dict set corners [dict get $current name] $current
+    }
+    return $corners
+}
+
+proc simlib::corner {name} {
+    set corners [corners]
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name': valid corners are [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+# Model cards of one corner, as signoff loads them
+proc simlib::models {corner {mismatch 0}} {
+    set folder $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set end [expr {$mismatch ? "_mismatch" : ""}]
+    set process [dict get $corner process]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    set lines {}
+    foreach {file section} [list MOSlv mos_$process$end MOShv mos_$process$end \
+            RES res_[dict get $corner res]$end CAP cap_[dict get $corner cap]$end \
+            HBT hbt_[dict get $corner hbt]$end DIO dio_$diode] {
+        lappend lines ".lib $folder/corner$file.lib $section"
+    }
+    lappend lines ".include $folder/sg13g2_bondpad.lib"
+    return $lines
+}
+
+# Header of a standalone deck: models, temperature and corner parameters
+proc simlib::header {corner {seed ""}} {
+    set lines [models $corner [expr {$seed ne ""}]]
+    lappend lines ".option seed=[expr {$seed eq {} ? 1 : $seed}]"
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    dict for {key value} $corner {
+        if {[string match param.* $key]} {
+            lappend lines ".param [string range $key 6 end]=$value"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Write the start-up file that loads the kit's compact models
+proc simlib::spiceinit {folder} {
+    file mkdir $folder
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach path [lsort [glob -nocomplain $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] {
+        lappend lines "osdi $path"
+    }
+    set fh [open [file join $folder .spiceinit] w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $folder
+}
+
+# Run one deck in batch mode and return its log
+proc simlib::run {deck log} {
+    variable root
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        set ::env(SPICE_USERINIT_DIR) [spiceinit [file join $root build spice]]
+    }
+    set ::env(PDK) ihp-sg13g2
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    set errors [regexp -all -inline -line {^.*(?:Error|ERROR|Fatal|Timestep too small|simulation\(s\) aborted|Unable to open).*$} $text]
+    if {[llength $errors]} {
+        error "ngspice failed on $deck: [lindex $errors 0] (see $log)"
+    }
+    if {$status && ![regexp {ngspice.*done} $text]} {
+        error "ngspice exited with an error on $deck: $message (see $log)"
+    }
+    return $text
+}
+
+# Collect the lines 'name = number' that a run printed
+proc simlib::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        } elseif {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s+(?:at|from|with|targ)} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+package provide simlib 1.0
