@@ -1,0 +1,28 @@
+* Filter fixture
+
+* defaults a bench or the runner overrides
+.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n
+
+* supplies and bench references
+* start = 0 ramps the supply, bias and vcm from zero over tramp, and refstart = 0 ramps vref after tref
+Vdd vdd 0 dc {vdd} pwl(0 {vdd*start} {tramp} {vdd})
+Vref vref 0 dc 1.8 pwl(0 {1.8*refstart} {tref} {1.8*refstart} {tref+tramp} 1.8)
+Vcm vcm 0 dc {vcm} pwl(0 {vcm*start} {tramp} {vcm})
+Ibias vdd ibias dc 10u pwl(0 {10u*start} {tramp} 10u)
+
+* static trim pins, code = 8 t3 + 4 t2 + 2 t1 + t0
+Vt0 t0 0 {vdd*(code-2*floor(code/2))}
+Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+
+* differential input, 100 ohm a leg
+Vinp sp 0 dc {vcm} ac 0.5 sin({vcm} {vpk} {fin})
+Vinn sn 0 dc {vcm} ac 0.5 180 sin({vcm} {-vpk} {fin})
+Rinp sp inp 100
+Rinn sn inn 100
+
+* filter with its ADC sampling capacitor and bp test load
+Xdut inp inn out bp vcm vref ibias t0 t1 t2 t3 vdd 0 redtow
+Cout out 0 5p
+Cbp bp 0 1p

@@ -1,0 +1,38 @@
+* Filter start-up from preset rails
+.include ../circuits/dcvc.spice
+.include ../circuits/quad.spice
+.include ../circuits/quad4.spice
+.include ../circuits/replica.spice
+.include ../circuits/ota.spice
+.include ../circuits/refbuf.spice
+.include ../circuits/vb_gen.spice
+.include ../circuits/trim_dac.spice
+.include ../circuits/bias.spice
+.include ../circuits/core1.spice
+.include ../circuits/servo.spice
+.include ../circuits/redtow.spice
+.include fixture.inc
+
+* supply ramp from zero, each preset at a rail
+.param start=0 refstart=0 tramp=10u
+.param pva=0 pz1=0 pz2=0
+.ic v(xdut.va)={pva*vdd} v(xdut.z1)={pz1*vdd} v(xdut.z2)={pz2*vdd}
+
+.control
+foreach a 0 1
+  foreach b 0 1
+    foreach c 0 1
+      alterparam pva = $a
+      alterparam pz1 = $b
+      alterparam pz2 = $c
+      reset
+      tran 0.2u 300u 0 0.5u
+      let vaf = v(xdut.va)[length(v(xdut.va))-1]
+      let bad = (abs(v(xdut.va)-vaf) gt 2m) | (abs(v(out)-v(vcm)) gt 25m)
+      let settle_us = vecmax(bad*time)*1e6
+      print settle_us
+      destroy
+    end
+  end
+end
+.endc

@@ -1,0 +1,195 @@
+# Filter bench runner
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here simlib.tcl]
+source [file join $here trim.tcl]
+source [file join $here noise.tcl]
+source [file join $here thd.tcl]
+
+namespace eval bench {
+    variable root [file dirname $::here]
+    variable leaves {dcvc quad quad4 replica ota refbuf vb_gen trim_dac bias}
+    variable parents {core1 servo redtow}
+    variable probes 0
+}
+
+# Parse the command line or the sign-off environment
+proc bench::setup {argv} {
+    variable root
+    if {[llength $argv] < 1} {
+        error "usage: bench.tcl ac|noise|thd|margin|sim ?--corner NAME? ?--trim BITS? ?--dir FOLDER?"
+    }
+    set options [dict create name [lindex $argv 0] trim "" corner "" dir ""]
+    foreach {key value} [lrange $argv 1 end] {
+        switch -- $key {
+            --corner { dict set options corner $value }
+            --trim { dict set options trim $value }
+            --dir { dict set options dir $value }
+            default { error "unknown option $key" }
+        }
+    }
+    if {[dict get $options name] ni {ac noise thd margin sim}} {
+        error "unknown bench '[dict get $options name]': valid benches are ac, noise, thd, margin, sim"
+    }
+    set trim [dict get $options trim]
+    if {$trim ne "" && ![regexp {^[01]{4}$} $trim]} {
+        error "TRIM '$trim' is not four binary digits t3 t2 t1 t0 (for example 0101)"
+    }
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        dict set options header $::env(SIGNOFF_HEADER)
+        dict set options netlist $::env(SIGNOFF_NETLIST)
+        dict set options dir $::env(SIGNOFF_DIR)
+        dict set options corner $::env(SIGNOFF_CORNER)
+    } else {
+        if {[dict get $options corner] eq ""} {
+            dict set options corner tt
+        }
+        set corner [simlib::corner [dict get $options corner]]
+        if {[dict get $options dir] eq ""} {
+            dict set options dir [file join $root build sim [dict get $options corner]]
+        }
+        file mkdir [dict get $options dir]
+        set header [file join [dict get $options dir] header.spice]
+        set fh [open $header w]
+        puts -nonewline $fh [simlib::header $corner]
+        close $fh
+        dict set options header $header
+        dict set options netlist ""
+    }
+    return $options
+}
+
+# Compose a deck from the header, the cells and a bench body
+proc bench::deck {options body overrides code} {
+    variable root
+    variable leaves
+    variable parents
+    set lines [list "* [dict get $options name] bench, code $code" ".include \"[dict get $options header]\""]
+    lappend lines {*}$overrides
+    set defined ""
+    if {[dict get $options netlist] ne ""} {
+        lappend lines ".include \"[dict get $options netlist]\""
+        set fh [open [dict get $options netlist]]
+        set defined [string tolower [read $fh]]
+        close $fh
+    } else {
+        foreach cell $leaves {
+            lappend lines ".include \"[file join $root circuits $cell.spice]\""
+        }
+    }
+    foreach cell $parents {
+        if {![regexp "\n\\.subckt $cell " $defined]} {
+            lappend lines ".include \"[file join $root circuits $cell.spice]\""
+        }
+    }
+    set fh [open [file join $root benches $body.sp]]
+    set text [read $fh]
+    close $fh
+    foreach line [lrange [split $text \n] 1 end] {
+        if {[regexp -nocase {^\s*\.inc\w*\s+"?([^"\s]+)"?} $line -> path]} {
+            if {[string match ../circuits/* $path]} {
+                continue
+            }
+            set line ".include \"[file join $root benches $path]\""
+        }
+        lappend lines $line
+    }
+    lappend lines ".param code=$code" .end
+    return [join $lines \n]\n
+}
+
+# Run one deck in the run folder
+proc bench::simulate {options body overrides code tag} {
+    set dir [dict get $options dir]
+    set deck [file join $dir $tag.sp]
+    set fh [open $deck w]
+    puts -nonewline $fh [deck $options $body $overrides $code]
+    close $fh
+    set pwd [pwd]
+    cd $dir
+    try {
+        set text [simlib::run $deck [file join $dir $tag.log]]
+    } finally {
+        cd $pwd
+    }
+    return [simlib::values $text]
+}
+
+proc bench::need {values name tag} {
+    if {![dict exists $values $name]} {
+        error "the $tag run printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+# Measure f0 at 27 C and 3.3 V for one code
+proc bench::probe {options code} {
+    variable probes
+    incr probes
+    set values [simulate $options ac {".temp 27" ".param vdd=3.3"} $code search$code]
+    set f0 [need $values f0 "search at code $code"]
+    puts "search: code $code gives f0 [format %.3f [expr {$f0 / 1e3}]] kHz"
+    return [expr {$f0 / 1e3}]
+}
+
+# Choose the trim code at 27 C and 3.3 V, or take the pins given
+proc bench::choose {options} {
+    set trim [dict get $options trim]
+    if {$trim ne ""} {
+        set code [expr {0b$trim}]
+        puts "code = $code"
+        return $code
+    }
+    set found [trim::search [list bench::probe $options] 100.0]
+    puts "code = [dict get $found code]"
+    puts "end_code = [dict get $found end]"
+    return [dict get $found code]
+}
+
+# Measure one bench at the corner with the code held
+proc bench::measure {options name code} {
+    set values [simulate $options $name {} $code $name]
+    set dir [dict get $options dir]
+    switch -- $name {
+        ac {
+            set dc [need $values dc_gain_db ac]
+            puts "f0_khz = [format %.4f [expr {[need $values f0 ac] / 1e3}]]"
+            puts "h_f0_db = [format %.4f [expr {[need $values hf0 ac] - $dc}]]"
+            puts "atten_1meg_db = [format %.3f [expr {$dc - [need $values h1meg ac]}]]"
+            puts "dc_gain_db = [format %.4f $dc]"
+        }
+        noise {
+            set rms [noise::integrate [file join $dir noise.dat] 100 500e3]
+            puts "noise_uv = [format %.3f $rms]"
+        }
+        thd {
+            set result [thd::analyze [file join $dir thd.dat] 10e3 2]
+            puts "thd_dbc = [format %.3f [dict get $result thd_dbc]]"
+            puts "gain_10k_db = [format %.4f [dict get $result gain_db]]"
+        }
+        margin {
+            puts "margin_mv = [format %.2f [expr {[need $values margin margin] * 1e3}]]"
+        }
+    }
+}
+
+proc bench::main {argv} {
+    set options [setup $argv]
+    set name [dict get $options name]
+    set code [choose $options]
+    if {$name eq "sim"} {
+        foreach name {ac noise thd} {
+            puts "running $name at [dict get $options corner]"
+            measure [dict replace $options name $name] $name $code
+        }
+    } else {
+        measure $options $name $code
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {bench::main $argv} message]} {
+        puts stderr "bench: $message"
+        exit 1
+    }
+}
