@@ -1,7 +1,7 @@
 * Filter fixture
 
 * defaults a bench or the runner overrides
-.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n
+.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n burst=0 tburst=200u
 
 * supplies and bench references
 * start = 0 ramps the supply, bias and vcm from zero over tramp, and refstart = 0 ramps vref after tref
@@ -16,9 +16,11 @@ Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 
-* differential input, 100 ohm a leg
-Vinp sp 0 dc {vcm} ac 0.5 sin({vcm} {vpk} {fin})
-Vinn sn 0 dc {vcm} ac 0.5 180 sin({vcm} {-vpk} {fin})
+* differential input, 100 ohm a leg, with an overload burst of burst volts a leg until tburst
+Vinp sp spb dc {vcm} ac 0.5 sin({vcm} {vpk} {fin})
+Vinn sn snb dc {vcm} ac 0.5 180 sin({vcm} {-vpk} {fin})
+Bburstp spb 0 v = {burst}*sin(6.283185307*{fin}*time)*(time < {tburst})
+Bburstn snb 0 v = -{burst}*sin(6.283185307*{fin}*time)*(time < {tburst})
 Rinp sp inp 100
 Rinn sn inn 100
 

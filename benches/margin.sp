@@ -1,4 +1,5 @@
 * Quad triode margin at full swing
+* Made by tools/margin_deck.tcl, which writes every device probe out because ngspice substitutes no variable inside @ names.
 .include ../circuits/dcvc.spice
 .include ../circuits/quad.spice
 .include ../circuits/quad4.spice
@@ -18,31 +19,241 @@
 
 .control
 save v(out) v(vcm)
-foreach q xcore1.xq1 xcore1.xq3 xq2
-  foreach d 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-    save @n.xdut.$q.xm$d.nsg13_hv_nmos[vdss] @n.xdut.$q.xm$d.nsg13_hv_nmos[vds]
-  end
-end
-foreach d 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
-  save @n.xdut.xq4.xm$d.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm$d.nsg13_hv_nmos[vds]
-end
+save @n.xdut.xcore1.xq1.xm1.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm1.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm2.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm2.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm3.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm3.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm4.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm4.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm5.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm5.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm6.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm6.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm7.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm7.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm8.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm8.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm9.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm9.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm10.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm10.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm11.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm11.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm12.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm12.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm13.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm13.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm4.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm4.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm5.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm5.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm6.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm6.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm7.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm7.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm8.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm8.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm9.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm9.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm10.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm10.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm11.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm11.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm12.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm12.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm13.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm13.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vds]
+save @n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm1.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm1.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm2.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm2.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm3.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm3.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm4.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm4.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm5.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm5.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm6.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm6.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm7.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm7.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm8.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm8.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm9.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm9.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm10.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm10.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm11.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm11.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm12.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm12.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm13.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm13.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm14.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm14.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm15.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm15.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm16.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm16.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm17.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm17.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm18.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm18.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm19.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm19.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm20.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm20.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm21.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm21.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm22.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm22.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm23.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm23.nsg13_hv_nmos[vds]
+save @n.xdut.xq2.xm24.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm24.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm1.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm1.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm2.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm2.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm3.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm3.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm4.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm4.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm5.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm5.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm6.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm6.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm7.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm7.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm8.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm8.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm9.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm9.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm10.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm10.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm11.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm11.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm12.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm12.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm13.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm13.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm14.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm14.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm15.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm15.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm16.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm16.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm17.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm17.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm18.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm18.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm19.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm19.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm20.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm20.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm21.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm21.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm22.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm22.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm23.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm23.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm24.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm24.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm25.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm25.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm26.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm26.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm27.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm27.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm28.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm28.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm29.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm29.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm30.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm30.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm31.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm31.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm32.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm32.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm33.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm33.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm34.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm34.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm35.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm35.nsg13_hv_nmos[vds]
+save @n.xdut.xq4.xm36.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm36.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm4.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm4.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm5.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm5.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm6.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm6.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm7.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm7.nsg13_hv_nmos[vds]
+save @n.xdut.xservo.xrep.xm8.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm8.nsg13_hv_nmos[vds]
 tran 100n 120u 0 100n
 
 * least of vdss - |vds| over the run, every device
 let margin = 10
-foreach q xcore1.xq1 xcore1.xq3 xq2
-  foreach d 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-    let m = vecmin(@n.xdut.$q.xm$d.nsg13_hv_nmos[vdss] - abs(@n.xdut.$q.xm$d.nsg13_hv_nmos[vds]))
-    if m < margin
-      let margin = m
-    end
-  end
-end
-foreach d 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
-  let m = vecmin(@n.xdut.xq4.xm$d.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm$d.nsg13_hv_nmos[vds]))
-  if m < margin
-    let margin = m
-  end
-end
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm1.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm2.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm3.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm4.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm4.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm5.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm5.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm6.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm6.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm7.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm7.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm8.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm8.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm9.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm9.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm10.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm10.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm11.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm11.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm12.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm12.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm13.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm13.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm4.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm4.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm5.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm5.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm6.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm6.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm7.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm7.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm8.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm8.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm9.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm9.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm10.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm10.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm11.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm11.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm12.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm12.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm13.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm13.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm1.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm2.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm3.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm4.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm4.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm5.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm5.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm6.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm6.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm7.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm7.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm8.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm8.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm9.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm9.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm10.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm10.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm11.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm11.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm12.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm12.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm13.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm13.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm14.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm14.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm15.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm15.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm16.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm16.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm17.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm17.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm18.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm18.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm19.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm19.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm20.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm20.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm21.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm21.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm22.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm23.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq2.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm24.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm1.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm2.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm3.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm4.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm4.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm5.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm5.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm6.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm6.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm7.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm7.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm8.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm8.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm9.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm9.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm10.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm10.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm11.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm11.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm12.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm12.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm13.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm13.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm14.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm14.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm15.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm15.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm16.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm16.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm17.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm17.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm18.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm18.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm19.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm19.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm20.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm20.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm21.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm21.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm22.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm23.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm24.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm25.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm25.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm26.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm26.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm27.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm27.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm28.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm28.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm29.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm29.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm30.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm30.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm31.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm31.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm32.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm32.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm33.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm33.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm34.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm34.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm35.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm35.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xq4.xm36.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm36.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm4.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm4.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm5.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm5.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm6.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm6.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm7.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm7.nsg13_hv_nmos[vds])))
+let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm8.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm8.nsg13_hv_nmos[vds])))
 print margin
 .endc

@@ -48,6 +48,7 @@ proc bench::setup {argv} {
         if {[dict get $options dir] eq ""} {
             dict set options dir [file join $root build sim [dict get $options corner]]
         }
+        dict set options dir [file normalize [dict get $options dir]]
         file mkdir [dict get $options dir]
         set header [file join [dict get $options dir] header.spice]
         set fh [open $header w]
@@ -136,7 +137,7 @@ proc bench::probe {options code} {
 proc bench::choose {options} {
     set trim [dict get $options trim]
     if {$trim ne ""} {
-        set code [expr {0b$trim}]
+        set code [expr "0b$trim"]
         puts "code = $code"
         return $code
     }
