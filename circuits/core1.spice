@@ -8,7 +8,7 @@ Xq3 inp inn x1 x2 vb va vss quad
 Xq1 v2 vcm x1 x2 va vb vss quad
 
 * first DCVC, sized for the X load of Q1, Q3 and Q4
-Xdcvc1 x1 x2 z o vcm ib vdd vss dcvc
+Xdcvc1 x1 x2 z o vcm ib vdd vss dcvc xs=2.4 rl=40u
 
 * wire loads
 XCW1 x1 vss cparasitic c=60f ; wire estimate, quad drains of Q1, Q3 and Q4 to the X pin

@@ -17,19 +17,26 @@ namespace eval bench {
 proc bench::setup {argv} {
     variable root
     if {[llength $argv] < 1} {
-        error "usage: bench.tcl ac|noise|thd|margin|sim ?--corner NAME? ?--trim BITS? ?--dir FOLDER?"
+        error "usage: bench.tcl ac|noise|thd|margin|offset|sim ?--corner NAME? ?--trim BITS? ?--dir FOLDER? ?--seed N? ?--swap CELL=FILE?"
     }
-    set options [dict create name [lindex $argv 0] trim "" corner "" dir ""]
+    set options [dict create name [lindex $argv 0] trim "" corner "" dir "" swap {} seed ""]
     foreach {key value} [lrange $argv 1 end] {
         switch -- $key {
             --corner { dict set options corner $value }
             --trim { dict set options trim $value }
             --dir { dict set options dir $value }
+            --seed { dict set options seed $value }
+            --swap {
+                if {![regexp {^(\w+)=(.+)$} $value -> cell path] || ![file readable $path]} {
+                    error "--swap takes CELL=FILE of a readable file, not '$value'"
+                }
+                dict set options swap $cell [file normalize $path]
+            }
             default { error "unknown option $key" }
         }
     }
-    if {[dict get $options name] ni {ac noise thd margin sim}} {
-        error "unknown bench '[dict get $options name]': valid benches are ac, noise, thd, margin, sim"
+    if {[dict get $options name] ni {ac noise thd margin offset sim}} {
+        error "unknown bench '[dict get $options name]': valid benches are ac, noise, thd, margin, offset, sim"
     }
     set trim [dict get $options trim]
     if {$trim ne "" && ![regexp {^[01]{4}$} $trim]} {
@@ -52,7 +59,7 @@ proc bench::setup {argv} {
         file mkdir [dict get $options dir]
         set header [file join [dict get $options dir] header.spice]
         set fh [open $header w]
-        puts -nonewline $fh [simlib::header $corner]
+        puts -nonewline $fh [simlib::header $corner [dict get $options seed]]
         close $fh
         dict set options header $header
         dict set options netlist ""
@@ -75,7 +82,11 @@ proc bench::deck {options body overrides code} {
         close $fh
     } else {
         foreach cell $leaves {
-            lappend lines ".include \"[file join $root circuits $cell.spice]\""
+            set path [file join $root circuits $cell.spice]
+            if {[dict exists $options swap $cell]} {
+                set path [dict get $options swap $cell]
+            }
+            lappend lines ".include \"$path\""
         }
     }
     foreach cell $parents {
@@ -167,6 +178,9 @@ proc bench::measure {options name code} {
             set result [thd::analyze [file join $dir thd.dat] 10e3 2]
             puts "thd_dbc = [format %.3f [dict get $result thd_dbc]]"
             puts "gain_10k_db = [format %.4f [dict get $result gain_db]]"
+        }
+        offset {
+            puts "offset_mv = [format %.3f [need $values offset_mv offset]]"
         }
         margin {
             puts "margin_mv = [format %.2f [expr {[need $values margin margin] * 1e3}]]"
