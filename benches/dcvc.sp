@@ -73,7 +73,7 @@ op
 print v(va)
 
 * differential current gain
-ac dec 20 10 1g
+ac dec 10 10 1g
 let dcvc1_alpha = real(i(vz1)[0])/2
 let dcvc2_alpha = real(i(vz2)[0])/2
 let gain1 = mag(i(vz1))/2
@@ -89,23 +89,23 @@ print dcvc1_alpha dcvc1_p_i dcvc2_alpha dcvc2_p_i
 * common-mode current into both X
 alter @ix12[acphase]=0
 alter @ix22[acphase]=0
-ac dec 20 10 1g
+ac dec 10 10 1g
 let dcvc1_alpha_cm = mag(i(vz1)[0])
 let dcvc2_alpha_cm = mag(i(vz2)[0])
-let dcvc1_alpha_cm_100k = mag(i(vz1)[80])
-let dcvc2_alpha_cm_100k = mag(i(vz2)[80])
+let dcvc1_alpha_cm_100k = mag(i(vz1)[40])
+let dcvc2_alpha_cm_100k = mag(i(vz2)[40])
 print dcvc1_alpha_cm dcvc1_alpha_cm_100k dcvc2_alpha_cm dcvc2_alpha_cm_100k
 
 * X impedance to 1 MHz
 alter @ix12[acmag]=0
 alter @ix22[acmag]=0
-ac dec 20 10 1g
+ac dec 10 10 1g
 let zmag1 = mag(v(a1x1))
 let zmag2 = mag(v(a2x1))
 meas ac dcvc1_zx max zmag1 from=10 to=1e6
 meas ac dcvc2_zx max zmag2 from=10 to=1e6
-let zx1_dc = zmag1[40]
-let zx2_dc = zmag2[40]
+let zx1_dc = zmag1[20]
+let zx2_dc = zmag2[20]
 print zx1_dc zx2_dc
 
 * buffer from an AC source on Z
@@ -113,11 +113,11 @@ alter @ix11[acmag]=0
 alter @ix21[acmag]=0
 alter @vz1[acmag]=1
 alter @vz2[acmag]=1
-ac dec 20 10 1g
+ac dec 10 10 1g
 let dcvc1_beta = real(v(a1o)[0])
 let dcvc2_beta = real(v(a2o)[0])
-let dcvc1_beta_100k = mag(v(a1o)[80])
-let dcvc2_beta_100k = mag(v(a2o)[80])
+let dcvc1_beta_100k = mag(v(a1o)[40])
+let dcvc2_beta_100k = mag(v(a2o)[40])
 let buffer1 = mag(v(a1o))
 let buffer2 = mag(v(a2o))
 let edge1 = buffer1[0]/sqrt(2)
@@ -126,8 +126,8 @@ meas ac pole1 when buffer1=$&edge1 fall=last
 meas ac pole2 when buffer2=$&edge2 fall=last
 let dcvc1_p_v = pole1/1e6
 let dcvc2_p_v = pole2/1e6
-let dcvc1_cpz = -imag(i(vz1)[100])/(2*pi*1e6)*1e12
-let dcvc2_cpz = -imag(i(vz2)[100])/(2*pi*1e6)*1e12
+let dcvc1_cpz = -imag(i(vz1)[50])/(2*pi*1e6)*1e12
+let dcvc2_cpz = -imag(i(vz2)[50])/(2*pi*1e6)*1e12
 let dcvc1_rz = -1/real(i(vz1)[0])/1e6
 let dcvc2_rz = -1/real(i(vz2)[0])/1e6
 print dcvc1_beta dcvc1_beta_100k dcvc1_p_v dcvc1_cpz dcvc1_rz dcvc2_beta dcvc2_beta_100k dcvc2_p_v dcvc2_cpz dcvc2_rz
@@ -137,9 +137,9 @@ alter @vz1[acmag]=0
 alter @vz2[acmag]=0
 alter @io1[acmag]=1
 alter @io2[acmag]=1
-ac dec 20 10 1g
-let dcvc1_rout = mag(v(a1o)[60])
-let dcvc2_rout = mag(v(a2o)[60])
+ac dec 10 10 1g
+let dcvc1_rout = mag(v(a1o)[30])
+let dcvc2_rout = mag(v(a2o)[30])
 print dcvc1_rout dcvc2_rout
 
 * unity-gain amplifier step
@@ -160,12 +160,12 @@ print dcvc1_step_gain dcvc2_step_gain
 
 * harmonics of IZ over the last period
 * The tone is 55 uA (DCVC1) or 28 uA (DCVC2) common mode into each X with 8 uA differential.
-tran 5n 13u 0 5n
+tran 10n 13u 0 10n
 linearize i(vz1) i(vz2)
-let window = time[600,2599]
+let window = time[300,1299]
 let phase = 2*pi*1e5*window
-let tone1 = i(vz1)[600,2599] - mean(i(vz1)[600,2599])
-let tone2 = i(vz2)[600,2599] - mean(i(vz2)[600,2599])
+let tone1 = i(vz1)[300,1299] - mean(i(vz1)[300,1299])
+let tone2 = i(vz2)[300,1299] - mean(i(vz2)[300,1299])
 let fund1 = sqrt(mean(tone1*cos(phase))^2 + mean(tone1*sin(phase))^2)
 let fund2 = sqrt(mean(tone2*cos(phase))^2 + mean(tone2*sin(phase))^2)
 let rest1 = 0

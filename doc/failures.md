@@ -1,3 +1,30 @@
 # Design failures
 
 Each entry gives what failed, its cause and the fix, in the order they were met.
+
+## Trim DAC range too narrow
+The first DAC mirrored 1 um wide bit devices from a 35 um diode and gave 0.85 to 1.11 of nominal instead of 0.88 to 1.20, with a 0.6 % drift over temperature. The narrow-width effect made the narrow bits carry less than their share. Every current is now built from 1.2 um/14 um unit cells, and the bits are weighted by length.
+
+## Servo phase margin misread at the loop break
+A large inductor between vo and va read a phase margin of -63 degrees at a 6.5 MHz crossover at ff. The va decoupling capacitor sat past the break, so the OTA output was left unloaded. The servo bench now closes the loop with a 0 V series source and injects a voltage and then a current (double injection), which gives the loaded loop gain.
+
+## Servo OTA offset above target
+At first sizing the OTA offset sigma was 0.155 mV over 30 samples. The input pair had W/L = 25 and sat in moderate inversion with low gm/I. W/L = 65 in the same area gives 0.139 mV over 100 samples.
+
+## Reference buffer output resistance near its limit
+With a 30 uA output stage the refbuf reached 8.9 ohm sourcing 20 uA at ss_hot, close to the 10 ohm limit. A 40 uA output stage gives 7.5 ohm at the worst corner for 20 uA more supply current.
+
+## Servo start-up preset did nothing
+The servo bench's preset source was inert at first, because ngspice takes a source's DC value for the transient operating point. The bench now sets the DC value before each transient.
+
+## Device probes in a control loop
+The margin bench first looped over quad names in ngspice's control language. ngspice substitutes no variable inside an @ device name, so the run stopped with 'no such variable'. tools/margin_deck.tcl now writes every probe out.
+
+## Overload release at a zero crossing
+The first overload burst ended after two whole periods, at a zero crossing of the tone, so its release was smooth and the bench read 1 us. The burst now ends at a peak (225 us), which releases a 0.4 V step.
+
+## THD helper test tone leaked a disturbance
+The first tone case added a decaying step that still jumped at the window start and moved hd2 by 0.016 dB. A smooth bump that ends at zero replaced it, and the error fell to 0.001 dB.
+
+## Measurement tests too weak
+Planting bugs in copies of the helpers found three that the tests missed: an edge density taken as the end-point value, a sign error in the phase reference, and an all-zero signal. A 1/f spectrum with both band edges between points, a window that starts part way into a period, and a zero-signal case now catch them.
