@@ -91,7 +91,11 @@ proc bench::deck {options body overrides code} {
     }
     foreach cell $parents {
         if {![regexp "\n\\.subckt $cell " $defined]} {
-            lappend lines ".include \"[file join $root circuits $cell.spice]\""
+            set path [file join $root circuits $cell.spice]
+            if {[dict exists $options swap $cell]} {
+                set path [dict get $options swap $cell]
+            }
+            lappend lines ".include \"$path\""
         }
     }
     set fh [open [file join $root benches $body.sp]]
