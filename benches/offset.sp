@@ -14,7 +14,10 @@
 .include fixture.inc
 
 .control
-op
-let offset_mv = (v(out)-v(vcm))*1000
+* read the output after a settled transient, because a failed operating point falls back to an unsettled one
+tran 0.5u 150u 0 0.5u
+meas tran vout avg v(out) from=100u to=150u
+meas tran vref_cm avg v(vcm) from=100u to=150u
+let offset_mv = (vout-vref_cm)*1000
 print offset_mv
 .endc

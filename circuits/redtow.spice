@@ -8,18 +8,18 @@ Xservo vref ibservo t0 t1 t2 t3 va va vb vdd vss servo
 * first integrator, V1 at bp
 Xcore1 inp inn out x11 x12 z1 bp vcm va vb ibdcvc1 vdd vss core1
 Xq4 bp vcm x11 x12 va vb vss quad4
-XC1a z1 vss cap_cmim w=81.1u l=81.1u ; four 9.87 pF units give C-hat = 40 pF less 0.5 pF of CpZ
-XC1b z1 vss cap_cmim w=81.1u l=81.1u ; C1 unit
-XC1c z1 vss cap_cmim w=81.1u l=81.1u ; C1 unit
-XC1d z1 vss cap_cmim w=81.1u l=81.1u ; C1 unit
+XC1a z1 vss cap_cmim w=78.5u l=78.5u ; four 9.24 pF units give C-hat = 40 pF less 3 pF of CpZ
+XC1b z1 vss cap_cmim w=78.5u l=78.5u ; C1 unit
+XC1c z1 vss cap_cmim w=78.5u l=78.5u ; C1 unit
+XC1d z1 vss cap_cmim w=78.5u l=78.5u ; C1 unit
 
 * second integrator, V2 at out
 Xq2 bp vcm x21 x22 vb va vss quad
 Xdcvc2 x21 x22 z2 out vcm ibdcvc2 vdd vss dcvc
-XC2a z2 vss cap_cmim w=81.1u l=81.1u ; four 9.87 pF units give C-hat = 40 pF less 0.5 pF of CpZ
-XC2b z2 vss cap_cmim w=81.1u l=81.1u ; C2 unit
-XC2c z2 vss cap_cmim w=81.1u l=81.1u ; C2 unit
-XC2d z2 vss cap_cmim w=81.1u l=81.1u ; C2 unit
+XC2a z2 vss cap_cmim w=78.5u l=78.5u ; four 9.24 pF units give C-hat = 40 pF less 3 pF of CpZ
+XC2b z2 vss cap_cmim w=78.5u l=78.5u ; C2 unit
+XC2c z2 vss cap_cmim w=78.5u l=78.5u ; C2 unit
+XC2d z2 vss cap_cmim w=78.5u l=78.5u ; C2 unit
 
 * wire loads
 XCW1 x21 vss cparasitic c=30f ; wire estimate, Q2 drains to the X pin

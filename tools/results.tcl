@@ -1,0 +1,41 @@
+# README results table
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set table [file join $root build signoff redtow spec table.md]
+set readme [file join $root README.md]
+if {[llength $argv] != 1} {
+    puts stderr "usage: results.tcl RUN-LABEL (for example the commit the run was made on)"
+    exit 2
+}
+if {![file readable $table]} {
+    puts stderr "results: $table is missing; run signoff run signoff/redtow.toml first"
+    exit 1
+}
+
+# read the run's table
+set fh [open $table]
+set rows [string trim [read $fh]]
+close $fh
+if {![string match "| Row |*" $rows]} {
+    puts stderr "results: $table does not start with the row header"
+    exit 1
+}
+
+# replace the text between the markers
+set fh [open $readme]
+set text [read $fh]
+close $fh
+set start "<!-- results: written by tools/results.tcl -->"
+set end "<!-- end of results -->"
+set first [string first $start $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    puts stderr "results: README.md has no results markers"
+    exit 1
+}
+set block "$start\nFigures from `signoff run signoff/redtow.toml` on [lindex $argv 0], schematic transistors (no layout is extracted yet).\n\n$rows\n"
+set text [string replace $text $first [expr {$last - 1}] $block]
+set fh [open $readme w]
+puts -nonewline $fh $text
+close $fh
+puts "results: README.md table taken from $table"

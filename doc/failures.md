@@ -28,3 +28,9 @@ The first tone case added a decaying step that still jumped at the window start 
 
 ## Measurement tests too weak
 Planting bugs in copies of the helpers found three that the tests missed: an edge density taken as the end-point value, a sign error in the phase reference, and an all-zero signal. A 1/f spectrum with both band edges between points, a window that starts part way into a period, and a zero-signal case now catch them.
+
+## THD set by the single-ended feedback quad
+The first whole-filter runs read -40.5 dBc at tt and -31.1 dBc at ss against -55 dBc, almost all HD2. The harmonic is already present at Z1. One quad driven from one side (p at V2, n at vcm, gates at the servo's Va and Vb) shows the same figures on its own, -41.2 dBc at tt, -32.0 dBc at ss and -35.7 dBc at ff. The Czarnul quad cancels even order only for a balanced drive, and Q1 sees V2 against a fixed vcm, so the body effect of the substrate-tied devices leaves a square term. A sweep of Vb at constant G shows that the square term changes sign near Vb = 3.0 V at tt and 3.15 V at ss, above what a 3.0 V supply can give. A pair of quads from inp and from inn to vcm, in the polarity opposite to Q1, adds a pure square term from the input and cut HD2 to -47.9 dBc at tt and -41.2 dBc at ss at 3 G each. More conductance in that pair made ss worse again, so a second source of HD2 remains (under study with the DCVC).
+
+## Quad noise above its budget
+The noise budget gives the four quads 82 uV at k = 9 from 9 k kT/C. Per-device .noise contributions at tt (k = 4.3, C = 40 pF) give 100 uV for the quads alone: Q2 77 uV, Q4 41 uV, Q1 and Q3 34 uV each. Each of the four devices of a quad adds the thermal noise of its own channel conductance to I(x1) - I(x2), so a quad is about 2k times noisier in power than a resistor of equal G, and Q2 reaches the output through the G4/G1 DC gain of the second integrator. At ff (k = 6.7) the quads alone come to about 125 uV. The noise row therefore needs larger integrating capacitors with G scaled to them, which moves the area and the DCVC currents. It stands open in signoff/pending.
