@@ -12,6 +12,7 @@
 .include ../circuits/servo.spice
 .include ../circuits/redtow.spice
 .include fixture.inc
+.include nodeset.inc
 
 .control
 ac dec 100 100 10meg

@@ -4,11 +4,12 @@
 .param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n burst=0 tburst=200u
 
 * supplies and bench references
-* start = 0 ramps the supply, bias and vcm from zero over tramp, and refstart = 0 ramps vref after tref
-Vdd vdd 0 dc {vdd} pwl(0 {vdd*start} {tramp} {vdd})
-Vref vref 0 dc 1.8 pwl(0 {1.8*refstart} {tref} {1.8*refstart} {tref+tramp} 1.8)
-Vcm vcm 0 dc {vcm} pwl(0 {vcm*start} {tramp} {vcm})
-Ibias vdd ibias dc 10u pwl(0 {10u*start} {tramp} 10u)
+* start = 0 ramps the supply, bias and vcm from zero over tramp, and refstart = 0 ramps vref after tref.
+* Each DC value equals the ramp's value at zero, because ngspice takes the DC value for the transient's operating point.
+Vdd vdd 0 dc {vdd*start} pwl(0 {vdd*start} {tramp} {vdd})
+Vref vref 0 dc {1.8*refstart} pwl(0 {1.8*refstart} {tref} {1.8*refstart} {tref+tramp} 1.8)
+Vcm vcm 0 dc {vcm*start} pwl(0 {vcm*start} {tramp} {vcm})
+Ibias vdd ibias dc {10u*start} pwl(0 {10u*start} {tramp} 10u)
 
 * static trim pins, code = 8 t3 + 4 t2 + 2 t1 + t0
 Vt0 t0 0 {vdd*(code-2*floor(code/2))}

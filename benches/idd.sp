@@ -12,6 +12,7 @@
 .include ../circuits/servo.spice
 .include ../circuits/redtow.spice
 .include fixture.inc
+.include nodeset.inc
 
 .control
 tran 0.2u 60u

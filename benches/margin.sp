@@ -13,6 +13,7 @@
 .include ../circuits/servo.spice
 .include ../circuits/redtow.spice
 .include fixture.inc
+.include nodeset.inc
 
 * 400 mVpp differential
 .param vpk=0.1

@@ -12,6 +12,7 @@
 .include ../circuits/servo.spice
 .include ../circuits/redtow.spice
 .include fixture.inc
+.include nodeset.inc
 
 .control
 noise v(out) Vinp dec 20 80 600k

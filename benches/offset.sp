@@ -12,6 +12,7 @@
 .include ../circuits/servo.spice
 .include ../circuits/redtow.spice
 .include fixture.inc
+.include nodeset.inc
 
 .control
 * read the output after a settled transient, because a failed operating point falls back to an unsettled one

@@ -12,6 +12,7 @@
 .include ../circuits/servo.spice
 .include ../circuits/redtow.spice
 .include fixture.inc
+.include nodeset.inc
 
 * 400 mVpp tone, 1.2 Vpp until a peak at 225 us, so the release is a 0.4 V step
 .param vpk=0.1 tburst=225u

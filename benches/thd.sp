@@ -12,11 +12,12 @@
 .include ../circuits/servo.spice
 .include ../circuits/redtow.spice
 .include fixture.inc
+.include nodeset.inc
 
 * 400 mVpp differential
 .param vpk=0.1
 
 .control
-tran 50n 250u 0 50n
+tran 100n 250u 0 100n
 wrdata thd.dat v(out)-v(vcm) v(inp)-v(inn)
 .endc

@@ -11,7 +11,7 @@ close $fh
 
 set lines [list "* Quad triode margin at full swing" \
     "* Made by tools/margin_deck.tcl, which writes every device probe out because ngspice substitutes no variable inside @ names." \
-    {*}$includes ".include fixture.inc" "" "* 400 mVpp differential" ".param vpk=0.1" "" ".control" "save v(out) v(vcm)"]
+    {*}$includes ".include fixture.inc" ".include nodeset.inc" "" "* 400 mVpp differential" ".param vpk=0.1" "" ".control" "save v(out) v(vcm)"]
 foreach {quad count} $quads {
     for {set i 1} {$i <= $count} {incr i} {
         set device "@n.xdut.$quad.xm$i.nsg13_hv_nmos"

@@ -33,7 +33,7 @@ proc trim::search {probe target {codes 16}} {
     set fLow [measure $probe $low cache]
     set fHigh [measure $probe $high cache]
     if {$fHigh <= $fLow} {
-        error "f0 does not rise with code: $fLow Hz at code 0, $fHigh Hz at code $high"
+        error "f0 does not rise with code: $fLow at code 0, $fHigh at code $high"
     }
 
     if {$target <= $fLow} {
