@@ -76,3 +76,9 @@ ngspice takes a source's DC value, not its value at time zero, for the operating
 
 ## Start-up bench over two minutes at ss
 The eight preset runs took 126 to 146 s at ss, mostly in the stiff first microseconds after the clamped presets. reltol = 1e-3 in the start-up decks halves the run time and moves the worst settle time by 0.01 us.
+
+## Offset sigma still 7 mV
+With every DCVC device matched the output offset is 0.15 mV, so the whole offset is in the DCVC. Group by group over 12 seeds, the shunt copies and the X followers give about 5 mV each, the follower sinks about 2.4 mV, the pull-ups 1.5 mV and the Z turn-round 1 mV. Four times the resistor area at the same drops and three times the sink length bring the sigma from 7.7 to 7.0 mV over 30 samples. Longer followers (l = 6u) reached 6.4 mV but made DCVC2 ring at ff and raised the noise. Larger shunt copies slowed the follower drain node until the DCVC1 step gain turned negative. Both were left out.
+
+## Second operating point with longer pull-ups
+Longer sinks, longer pull-ups and the larger resistors together made the filter's operating point land with Va at 1.10 V, f0 at 232 kHz and 2.1 dB of DC gain. Any two of the three converged normally, so the pull-up length was left at 4 um. Later changes to the X stage must be checked with the ac and start-up benches, which show such a state.
