@@ -82,3 +82,6 @@ With every DCVC device matched the output offset is 0.15 mV, so the whole offset
 
 ## Second operating point with longer pull-ups
 Longer sinks, longer pull-ups and the larger resistors together made the filter's operating point land with Va at 1.10 V, f0 at 232 kHz and 2.1 dB of DC gain. Any two of the three converged normally, so the pull-up length was left at 4 um. Later changes to the X stage must be checked with the ac and start-up benches, which show such a state.
+
+## Operating point found with the servo out of regulation
+With the larger degeneration resistors, 4 of 30 mismatch samples at tt lost their trim search. Those resistors were therefore taken out again, and the offset sigma returned to 7.7 mV. With the remaining DCVC, one sample in 30 still fell back to the transient operating point. Raising the DC iteration limit (itl1 = 500) let Newton converge, but in two samples it converged to a solution with Va at 1.12 V, all Va-gated quad devices off, a 0.25 V error across the servo OTA inputs and f0 near 250 kHz. The trim search then read a non-monotonic f0 and picked an end code. Nodeset hints on the replica X nodes and the OTA fold and mirror nodes now start Newton near the regulated state, which the same sample then reaches (Va = 2.64 V). The start-up benches, which power up from presets in a transient, settle in every case, so this solution is not reached from a real start. It remains a hazard for any DC analysis of the filter without the hints.
