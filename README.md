@@ -29,34 +29,36 @@ With C1 = C2 = C, omega0 = G/C and Q = omega0 C/G4. G3 = G1 sets unity DC gain, 
 ## Results
 
 <!-- results: written by tools/results.tcl -->
-Figures from `signoff run signoff/redtow.toml` on commit 0f0a4a0, schematic transistors (no layout is extracted yet).
+Figures from `signoff run signoff/redtow.toml` on commit c3195d8 (14 min on 8 cores), schematic transistors (no layout is extracted yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 102.18 | kHz | ff | 99.273 | 102.18 | met on the schematic |
-| \|H\| at the measured f0 relative to the DC gain | at least -3.6, at most -2.4 | -3.4009 | dB | ff | -3.4009 | -3.3505 | met on the schematic |
-| integrated output noise from 100 Hz to 500 kHz, .noise | at most 120 | 694.78 | uV | ff | 517.65 | 694.78 | missed on the schematic |
-| 10 kHz sine of 400 mVpp differential | at most -55 | -31.071 | dBc | ss | -40.536 | -31.071 | missed on the schematic |
-| least saturation margin of any quad device at full swing | at least 150 | 170.78 | mV | ss | 170.78 | 170.78 | met on the schematic |
-| output offset with no offset trim | at most 6 | 56.184 | mV | tt, sigma of 30 samples | 56.184 | 56.184 | missed on the schematic |
-| supply current from a settled transient | at most 1 | 0.69955 | mA | tt | 0.69955 | 0.69955 | met on the schematic |
-| noise_stretch | at most 80 | 694.78 | uV | ff | 517.65 | 694.78 | missed on the schematic (stretch) |
-| thd_stretch | at most -65 | -31.071 | dBc | ss | -40.536 | -31.071 | missed on the schematic (stretch) |
-| output over input amplitude of the 10 kHz transient | at least -0.5, at most 0.5 | 0.0477 | dB | tt | 0.0477 | 0.0477 | met on the schematic |
-| attenuation at 1 MHz relative to DC, every corner | at least 35 | 39.432 | dB | ff | 39.432 | 39.877 | met on the schematic |
+| natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 101.66 | kHz | ff | 98.481 | 101.66 | met on the schematic |
+| \|H\| at the measured f0 relative to the DC gain | at least -3.6, at most -2.4 | -3.0712 | dB | ss | -3.0712 | -2.9941 | met on the schematic |
+| integrated output noise from 100 Hz to 500 kHz, .noise | at most 120 | 179.52 | uV | ff | 117.49 | 179.52 | missed on the schematic |
+| 10 kHz sine of 400 mVpp differential | at most -55 | -31.11 | dBc | ss | -40.47 | -31.11 | missed on the schematic |
+| least saturation margin of any quad device at full swing | at least 150 | 172.83 | mV | ss | 172.83 | 172.83 | met on the schematic |
+| output offset with no offset trim | at most 6 | 7.6992 | mV | tt, sigma of 30 samples | 7.6992 | 7.6992 | missed on the schematic |
+| supply current from a settled transient | at most 1 | 0.65565 | mA | tt | 0.65565 | 0.65565 | met on the schematic |
+| noise_stretch | at most 80 | 179.52 | uV | ff | 117.49 | 179.52 | missed on the schematic (stretch) |
+| thd_stretch | at most -65 | -31.11 | dBc | ss | -40.47 | -31.11 | missed on the schematic (stretch) |
+| output over input amplitude of the 10 kHz transient | at least -0.5, at most 0.5 | 0.0542 | dB | tt | 0.0542 | 0.0542 | met on the schematic |
+| attenuation at 1 MHz relative to DC, every corner | at least 35 | 38.896 | dB | ff | 38.896 | 39.6 | met on the schematic |
 | phase margin of the replica-conductance servo loop | at least 45 | 73.292 | deg | ss | 73.292 | 75.478 | met on the schematic |
-| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 3.2997 | % | ss_hot | 0.93207 | 3.2997 | met on the schematic |
-| from the start of a 10 us supply ramp, worst over Va, Z1 and Z2 preset at either rail, until Va is within 2 mV of its final value and the output within 25 mV of vcm | at most 200 | 51.194 | us | ss | 43.286 | 51.194 | met on the schematic |
+| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 7.06 | % | ff | 0.84025 | 7.06 | met on the schematic |
+| from the start of a 10 us supply ramp, worst over Va, Z1 and Z2 preset at either rail, until Va is within 2 mV of its final value and the output within 25 mV of vcm | at most 200 | 51.208 | us | ss | 43.273 | 51.208 | met on the schematic |
 | largest \|H\| difference from 100 Hz to 300 kHz, Verilog-A DCVC against transistors, parameters from the same corner's block benches | at most 0.5 |  | dB |  |  |  | not measured |
-| natural frequency at typical with the trim code chosen there | at least 95, at most 105 | 99.487 | kHz | tt | 99.487 | 99.487 | met on the schematic |
-| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 98.856 | kHz | tt sample 8 | 98.856 | 100.95 | met on the schematic |
-| 1 where the chosen trim code is 0 or 15 | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 98.233 | kHz | tt temp=-40 sample 28 | 98.233 | 101.62 | met on the schematic |
-| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -26.762 | dBc | ff sample 1 | -55.152 | -26.762 | missed on the schematic |
-| release of Va, Z1 and Z2 from either rail, every combination, with the supply already up | at most 200 | 41.402 | us | ss | 17.203 | 41.402 | met on the schematic |
-| settling after vref arrives 3 ms after the supply, output judged against vcm | at most 200 | 53.698 | us | ff | 46.094 | 53.698 | met on the schematic |
-| recovery of the 10 kHz tone from 1.2 Vpp differential, released at a peak, against the same tone with no burst | at most 200 | 16.4 | us | ss | 8.8 | 16.4 | met on the schematic |
+| natural frequency at typical with the trim code chosen there | at least 95, at most 105 | 101.01 | kHz | tt | 101.01 | 101.01 | met on the schematic |
+| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 |  | kHz |  |  |  | not measured |
+| 1 where the chosen trim code is 0 or 15 | at most 0 |  |  |  |  |  | not measured |
+| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 |  | kHz |  |  |  | not measured |
+| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 |  | dBc |  |  |  | not measured |
+| release of Va, Z1 and Z2 from either rail, every combination, with the supply already up | at most 200 | 53.3 | us | ss | 16.44 | 53.3 | met on the schematic |
+| settling after vref arrives 3 ms after the supply, output judged against vcm | at most 200 | 53.789 | us | ff | 46.307 | 53.789 | met on the schematic |
+| recovery of the 10 kHz tone from 1.2 Vpp differential, released at a peak, against the same tone with no burst | at most 200 | 16.2 | us | ss | 8.6 | 16.2 | met on the schematic |
 <!-- end of results -->
+
+The four mismatch rows read 'not measured' because one sample of 30 (sample 7) stops its trim search at an unregulated operating point. In the same run the other samples give f0 of 98.65 to 101.0 kHz at 27 C and 97.98 to 101.6 kHz at -40 C and 105 C with their 27 C codes held, no end code, and THD of -39.2 dBc (tt) and -34.4 dBc (ff) at worst. Every unmet row stands in `signoff/pending` with its figure and its attempts, and `doc/failures.md` records each design failure with its cause and fix.
 
 ## Using it
 
