@@ -2,7 +2,7 @@
 .subckt servo vref ib t0 t1 t2 t3 vo va vb vdd vss
 
 * Bias the blocks
-XBIAS ib ibo ibp ibn ibv ibd vdd vdd vss bias
+XBIAS ib ibo ibp ibn ibv ibd vdd vdd vss bias ; one 10 uA output to each child, the sixth tied to vdd
 
 * Tap vref at 7/9 and 5/9
 XR1 vref r1 vss rppd w=2u l=154u ; 20 kohm unit, 10 uA from vref
@@ -16,18 +16,18 @@ XR8 r7 r8 vss rppd w=2u l=154u ; tap unit
 XR9 r8 vss vss rppd w=2u l=154u ; tap unit
 
 * Drive the replica inputs
-XBP tp p ibp vdd vss refbuf
-XBN tn n ibn vdd vss refbuf
+XBP tp p ibp vdd vss refbuf ; drives the 7/9 tap into the replica under 10 ohm
+XBN tn n ibn vdd vss refbuf ; drives the 5/9 tap, matched to XBP
 
 * Replica and trim current
-XREP p n x1 x2 va vb vss replica
-XDAC t0 t1 t2 t3 ibd x2 x1 vdd vss trim_dac
+XREP p n x1 x2 va vb vss replica ; G/3 by two units a position, so the taps see a third of the current
+XDAC t0 t1 t2 t3 ibd x2 x1 vdd vss trim_dac ; sources into x1 and sinks from x2, 0.88 to 1.20 of 1.674 uA
 
 * Null x1 - x2 through va
-XOTA x2 x1 vo ibo vdd vss ota
+XOTA x2 x1 vo ibo vdd vss ota ; inp on x2 and inn on x1 give the loop its negative sign
 
 * Set the upper gate
-XVB vref vb ibv vdd vss vb_gen
+XVB vref vb ibv vdd vss vb_gen ; Vb = 1.6 vref = 2.88 V above the triode floor of every corner
 
 * Decouple va and vb
 XC1 va vss cap_cmim w=75u l=75u ; 8.4 pF, three of them set the dominant pole of the loop

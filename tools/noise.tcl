@@ -2,30 +2,17 @@
 
 package provide noise 1.0
 
-namespace eval noise {}
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
-proc noise::finite {text} {
-    expr {[string is double -strict $text] && $text == $text && abs($text) < Inf}
+namespace eval noise {
+    namespace import ::wrdata::finite
 }
 
 # Read a wrdata spectrum as a flat list of frequency and density
 proc noise::load {path} {
-    if {![file readable $path]} {
-        error "noise spectrum $path is missing or unreadable"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-
     set points {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach {number words} [wrdata::lines $path "noise spectrum"] {
+        set line [join $words]
 
         # Skip the vector names that wr_vecnames puts on top
         if {$points eq "" && [llength $words] == 2 && [lindex $words 0] eq "frequency"} {

@@ -2,35 +2,21 @@
 
 package provide thd 1.0
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval thd {
     variable pi [expr {acos(-1)}]
-}
-
-proc thd::finite {text} {
-    expr {[string is double -strict $text] && $text == $text && abs($text) < Inf}
+    namespace import ::wrdata::finite
 }
 
 # Read a wrdata transient as a time list and one value list per signal
 # Two layouts are accepted: time and value pairs (the default) and one time
 # column followed by the values (wr_singlescale).
 proc thd::load {path} {
-    if {![file readable $path]} {
-        error "transient $path is missing or unreadable"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-
     set names {}
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach {number words} [wrdata::lines $path transient] {
+        set line [join $words]
 
         # Keep the vector names that wr_vecnames puts on top
         if {$rows eq "" && $names eq "" && [lindex $words 0] eq "time"} {
