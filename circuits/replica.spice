@@ -2,19 +2,19 @@
 .subckt replica p n x1 x2 va vb vss
 
 * p to x1 on va
-XM1 x1 va p vss sg13_hv_nmos w=1u l=7.7u ; two units a position give G/3, so the refbufs source a third of the current
-XM2 x1 va p vss sg13_hv_nmos w=1u l=7.7u ; unit device, repeated for its own mismatch draw
+XM1 x1 va p vss sg13_hv_nmos w=0.9u l=3u ; two units a position give G/2, so the refbufs source half the quad current
+XM2 x1 va p vss sg13_hv_nmos w=0.9u l=3u ; unit device, repeated for its own mismatch draw
 
 * n to x2 on va
-XM3 x2 va n vss sg13_hv_nmos w=1u l=7.7u ; two units a position give G/3, so the refbufs source a third of the current
-XM4 x2 va n vss sg13_hv_nmos w=1u l=7.7u ; unit device, repeated for its own mismatch draw
+XM3 x2 va n vss sg13_hv_nmos w=0.9u l=3u ; two units a position give G/2, so the refbufs source half the quad current
+XM4 x2 va n vss sg13_hv_nmos w=0.9u l=3u ; unit device, repeated for its own mismatch draw
 
 * p to x2 on vb
-XM5 x2 vb p vss sg13_hv_nmos w=1u l=7.7u ; two units a position give G/3, so the refbufs source a third of the current
-XM6 x2 vb p vss sg13_hv_nmos w=1u l=7.7u ; unit device, repeated for its own mismatch draw
+XM5 x2 vb p vss sg13_hv_nmos w=0.9u l=3u ; two units a position give G/2, so the refbufs source half the quad current
+XM6 x2 vb p vss sg13_hv_nmos w=0.9u l=3u ; unit device, repeated for its own mismatch draw
 
 * n to x1 on vb
-XM7 x1 vb n vss sg13_hv_nmos w=1u l=7.7u ; two units a position give G/3, so the refbufs source a third of the current
-XM8 x1 vb n vss sg13_hv_nmos w=1u l=7.7u ; unit device, repeated for its own mismatch draw
+XM7 x1 vb n vss sg13_hv_nmos w=0.9u l=3u ; two units a position give G/2, so the refbufs source half the quad current
+XM8 x1 vb n vss sg13_hv_nmos w=0.9u l=3u ; unit device, repeated for its own mismatch draw
 
 .ends replica
