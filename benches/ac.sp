@@ -1,24 +1,19 @@
 * Filter AC response
-.include ../circuits/dcvc.spice
-.include ../circuits/quad.spice
-.include ../circuits/quad4.spice
-.include ../circuits/replica.spice
-.include ../circuits/ota.spice
-.include ../circuits/refbuf.spice
-.include ../circuits/vb_gen.spice
-.include ../circuits/trim_dac.spice
-.include ../circuits/bias.spice
-.include ../circuits/core1.spice
-.include ../circuits/servo.spice
-.include ../circuits/redtow.spice
+.include cells.inc
 .include fixture.inc
 .include nodeset.inc
-
 .control
-ac dec 100 100 10meg
+op
+* stop out of regulation
+let servo_error = abs(v(xdut.xservo.x1)-v(xdut.xservo.x2))
+if servo_error > 10m
+  echo "ERROR: servo out of regulation at the operating point, replica X pair $&servo_error V apart, Va = $&v(xdut.va) V"
+  quit 1
+end
 
 * gain against the differential input at the pins
-let h = v(out)/(v(inp)-v(inn))
+ac dec 100 100 10meg
+let h = (v(outp)-v(outn))/(v(inp)-v(inn))
 let hdb = db(h)
 let ph = cph(h)
 meas ac dc_gain_db find hdb at=100

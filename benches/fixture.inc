@@ -1,5 +1,4 @@
 * Filter fixture
-
 * defaults a bench or the runner overrides
 .param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n burst=0 tburst=200u
 
@@ -25,7 +24,9 @@ Bburstn snb 0 v = -{burst}*sin(6.283185307*{fin}*time)*(time < {tburst})
 Rinp sp inp 100
 Rinn sn inn 100
 
-* filter with its ADC sampling capacitor and bp test load
-Xdut inp inn out bp vcm vref ibias t0 t1 t2 t3 vdd 0 redtow
-Cout out 0 5p
-Cbp bp 0 1p
+* filter with the ADC's sampling capacitors and the bp test loads
+Xdut inp inn outp outn bpp bpn vcm vref ibias t0 t1 t2 t3 vdd 0 redtow
+Coutp outp 0 5p
+Coutn outn 0 5p
+Cbpp bpp 0 1p
+Cbpn bpn 0 1p

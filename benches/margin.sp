@@ -1,17 +1,6 @@
 * Quad triode margin at full swing
 * Made by tools/margin_deck.tcl, which writes every device probe out because ngspice substitutes no variable inside @ names.
-.include ../circuits/dcvc.spice
-.include ../circuits/quad.spice
-.include ../circuits/quad4.spice
-.include ../circuits/replica.spice
-.include ../circuits/ota.spice
-.include ../circuits/refbuf.spice
-.include ../circuits/vb_gen.spice
-.include ../circuits/trim_dac.spice
-.include ../circuits/bias.spice
-.include ../circuits/core1.spice
-.include ../circuits/servo.spice
-.include ../circuits/redtow.spice
+.include cells.inc
 .include fixture.inc
 .include nodeset.inc
 
@@ -19,7 +8,7 @@
 .param vpk=0.1
 
 .control
-save v(out) v(vcm)
+save v(outp) v(outn) v(vcm)
 save @n.xdut.xcore1.xq1.xm1.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm1.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq1.xm2.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm2.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq1.xm3.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm3.nsg13_hv_nmos[vds]
@@ -36,14 +25,6 @@ save @n.xdut.xcore1.xq1.xm13.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm13.nsg13_h
 save @n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vds]
@@ -60,14 +41,6 @@ save @n.xdut.xcore1.xq3.xm13.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm13.nsg13_h
 save @n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vds]
 save @n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vds]
-save @n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vdss] @n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vds]
 save @n.xdut.xq2.xm1.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm1.nsg13_hv_nmos[vds]
 save @n.xdut.xq2.xm2.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm2.nsg13_hv_nmos[vds]
 save @n.xdut.xq2.xm3.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm3.nsg13_hv_nmos[vds]
@@ -84,14 +57,6 @@ save @n.xdut.xq2.xm13.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm13.nsg13_hv_nmos[vds]
 save @n.xdut.xq2.xm14.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm14.nsg13_hv_nmos[vds]
 save @n.xdut.xq2.xm15.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm15.nsg13_hv_nmos[vds]
 save @n.xdut.xq2.xm16.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm16.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm17.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm17.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm18.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm18.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm19.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm19.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm20.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm20.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm21.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm21.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm22.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm22.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm23.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm23.nsg13_hv_nmos[vds]
-save @n.xdut.xq2.xm24.nsg13_hv_nmos[vdss] @n.xdut.xq2.xm24.nsg13_hv_nmos[vds]
 save @n.xdut.xq4.xm1.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm1.nsg13_hv_nmos[vds]
 save @n.xdut.xq4.xm2.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm2.nsg13_hv_nmos[vds]
 save @n.xdut.xq4.xm3.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm3.nsg13_hv_nmos[vds]
@@ -116,18 +81,6 @@ save @n.xdut.xq4.xm21.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm21.nsg13_hv_nmos[vds]
 save @n.xdut.xq4.xm22.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm22.nsg13_hv_nmos[vds]
 save @n.xdut.xq4.xm23.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm23.nsg13_hv_nmos[vds]
 save @n.xdut.xq4.xm24.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm24.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm25.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm25.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm26.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm26.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm27.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm27.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm28.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm28.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm29.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm29.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm30.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm30.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm31.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm31.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm32.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm32.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm33.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm33.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm34.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm34.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm35.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm35.nsg13_hv_nmos[vds]
-save @n.xdut.xq4.xm36.nsg13_hv_nmos[vdss] @n.xdut.xq4.xm36.nsg13_hv_nmos[vds]
 save @n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vds]
 save @n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vds]
 save @n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vdss] @n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vds]
@@ -156,14 +109,6 @@ let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm13.nsg13_hv_nmos[vdss] - ab
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm14.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm15.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm16.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm17.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm18.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm19.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm20.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm21.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm22.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm23.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq1.xm24.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm1.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm2.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm3.nsg13_hv_nmos[vds])))
@@ -180,14 +125,6 @@ let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm13.nsg13_hv_nmos[vdss] - ab
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm14.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm15.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm16.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm17.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm18.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm19.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm20.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm21.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm22.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm23.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xcore1.xq3.xm24.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq2.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm1.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq2.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm2.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq2.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm3.nsg13_hv_nmos[vds])))
@@ -204,14 +141,6 @@ let margin = min(margin, vecmin(@n.xdut.xq2.xm13.nsg13_hv_nmos[vdss] - abs(@n.xd
 let margin = min(margin, vecmin(@n.xdut.xq2.xm14.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm14.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq2.xm15.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm15.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq2.xm16.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm16.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm17.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm17.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm18.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm18.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm19.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm19.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm20.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm20.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm21.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm21.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm22.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm23.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq2.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq2.xm24.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq4.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm1.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq4.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm2.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq4.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm3.nsg13_hv_nmos[vds])))
@@ -236,18 +165,6 @@ let margin = min(margin, vecmin(@n.xdut.xq4.xm21.nsg13_hv_nmos[vdss] - abs(@n.xd
 let margin = min(margin, vecmin(@n.xdut.xq4.xm22.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm22.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq4.xm23.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm23.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xq4.xm24.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm24.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm25.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm25.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm26.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm26.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm27.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm27.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm28.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm28.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm29.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm29.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm30.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm30.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm31.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm31.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm32.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm32.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm33.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm33.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm34.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm34.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm35.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm35.nsg13_hv_nmos[vds])))
-let margin = min(margin, vecmin(@n.xdut.xq4.xm36.nsg13_hv_nmos[vdss] - abs(@n.xdut.xq4.xm36.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm1.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm2.nsg13_hv_nmos[vds])))
 let margin = min(margin, vecmin(@n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vdss] - abs(@n.xdut.xservo.xrep.xm3.nsg13_hv_nmos[vds])))

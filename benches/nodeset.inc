@@ -1,6 +1,6 @@
 * Operating-point hints
-
-* Guide Newton to the working state, because gmin and source stepping can both fail under mismatch and the transient fallback leaves the loops unsettled.
-.nodeset v(xdut.va)=2.6 v(xdut.vb)=2.88 v(xdut.z1)=1.2 v(xdut.z2)=1.2 v(out)=1.2 v(xdut.bp)=1.2
+* Guide Newton to the working state, because gmin and source stepping can both fail under mismatch.
+.nodeset v(xdut.va)=2.6 v(xdut.vb)=2.88 v(outp)=1.2 v(outn)=1.2 v(bpp)=1.2 v(bpn)=1.2
+.nodeset v(xdut.z1p)=1.2 v(xdut.z1n)=1.2 v(xdut.z2p)=1.2 v(xdut.z2n)=1.2
 .nodeset v(xdut.x11)=1.2 v(xdut.x12)=1.2 v(xdut.x21)=1.2 v(xdut.x22)=1.2
-.nodeset v(xdut.xservo.x1)=1.16 v(xdut.xservo.x2)=1.16 v(xdut.xservo.xota.f1)=0.98 v(xdut.xservo.xota.f2)=0.98 v(xdut.xservo.xota.d1)=2.6
+.nodeset v(xdut.xservo.x1)=1.2 v(xdut.xservo.x2)=1.2

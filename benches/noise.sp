@@ -1,21 +1,18 @@
 * Filter output noise
-.include ../circuits/dcvc.spice
-.include ../circuits/quad.spice
-.include ../circuits/quad4.spice
-.include ../circuits/replica.spice
-.include ../circuits/ota.spice
-.include ../circuits/refbuf.spice
-.include ../circuits/vb_gen.spice
-.include ../circuits/trim_dac.spice
-.include ../circuits/bias.spice
-.include ../circuits/core1.spice
-.include ../circuits/servo.spice
-.include ../circuits/redtow.spice
+.include cells.inc
 .include fixture.inc
 .include nodeset.inc
-
 .control
-noise v(out) Vinp dec 20 80 600k
+op
+* stop out of regulation
+let servo_error = abs(v(xdut.xservo.x1)-v(xdut.xservo.x2))
+if servo_error > 10m
+  echo "ERROR: servo out of regulation at the operating point, replica X pair $&servo_error V apart, Va = $&v(xdut.va) V"
+  quit 1
+end
+
+* differential output noise
+noise v(outp,outn) Vinp dec 20 80 600k
 setplot noise1
 wrdata noise.dat onoise_spectrum
 .endc

@@ -1,24 +1,22 @@
 * Filter output offset
-.include ../circuits/dcvc.spice
-.include ../circuits/quad.spice
-.include ../circuits/quad4.spice
-.include ../circuits/replica.spice
-.include ../circuits/ota.spice
-.include ../circuits/refbuf.spice
-.include ../circuits/vb_gen.spice
-.include ../circuits/trim_dac.spice
-.include ../circuits/bias.spice
-.include ../circuits/core1.spice
-.include ../circuits/servo.spice
-.include ../circuits/redtow.spice
+.include cells.inc
 .include fixture.inc
 .include nodeset.inc
 
+* power up from zero
+.param start=0 refstart=0 tramp=10u
+
 .control
-* read the output after a settled transient, because a failed operating point falls back to an unsettled one
-tran 0.5u 150u 0 0.5u
-meas tran vout avg v(out) from=100u to=150u
-meas tran vref_cm avg v(vcm) from=100u to=150u
-let offset_mv = (vout-vref_cm)*1000
+* Read the output after a power-up transient, because the DC operating point alone can land elsewhere.
+tran 0.5u 300u 0 0.5u
+let servo_error = abs(v(xdut.xservo.x1)-v(xdut.xservo.x2))
+meas tran verr avg servo_error from=250u to=300u
+if verr > 10m
+  echo "ERROR: servo out of regulation after power-up, replica X pair $&verr V apart"
+  quit 1
+end
+let vout = v(outp)-v(outn)
+meas tran vdiff avg vout from=250u to=300u
+let offset_mv = vdiff*1000
 print offset_mv
 .endc

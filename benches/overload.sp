@@ -1,16 +1,5 @@
 * Filter recovery from an input overload
-.include ../circuits/dcvc.spice
-.include ../circuits/quad.spice
-.include ../circuits/quad4.spice
-.include ../circuits/replica.spice
-.include ../circuits/ota.spice
-.include ../circuits/refbuf.spice
-.include ../circuits/vb_gen.spice
-.include ../circuits/trim_dac.spice
-.include ../circuits/bias.spice
-.include ../circuits/core1.spice
-.include ../circuits/servo.spice
-.include ../circuits/redtow.spice
+.include cells.inc
 .include fixture.inc
 .include nodeset.inc
 
@@ -21,13 +10,15 @@
 alterparam burst=0
 reset
 tran 0.2u 500u 0 0.2u
-linearize v(out)
-let quiet = v(out)
+let vout = v(outp)-v(outn)
+linearize vout
+let quiet = vout
 alterparam burst=0.2
 reset
 tran 0.2u 500u 0 0.2u
-linearize v(out)
-let bad = (abs(v(out)-tran2.quiet) gt 25m) & (time gt 225u)
+let vout = v(outp)-v(outn)
+linearize vout
+let bad = (abs(vout-tran2.quiet) gt 25m) & (time gt 225u)
 let settle_us = (vecmax(bad*time)-225u)*1e6
 print settle_us
 .endc

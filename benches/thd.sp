@@ -1,16 +1,5 @@
 * Filter 10 kHz distortion
-.include ../circuits/dcvc.spice
-.include ../circuits/quad.spice
-.include ../circuits/quad4.spice
-.include ../circuits/replica.spice
-.include ../circuits/ota.spice
-.include ../circuits/refbuf.spice
-.include ../circuits/vb_gen.spice
-.include ../circuits/trim_dac.spice
-.include ../circuits/bias.spice
-.include ../circuits/core1.spice
-.include ../circuits/servo.spice
-.include ../circuits/redtow.spice
+.include cells.inc
 .include fixture.inc
 .include nodeset.inc
 
@@ -19,5 +8,5 @@
 
 .control
 tran 100n 250u 0 100n
-wrdata thd.dat v(out)-v(vcm) v(inp)-v(inn)
+wrdata thd.dat v(outp)-v(outn) v(inp)-v(inn)
 .endc

@@ -103,7 +103,7 @@ proc bench::deck {options body overrides code} {
     close $fh
     foreach line [lrange [split $text \n] 1 end] {
         if {[regexp -nocase {^\s*\.inc\w*\s+"?([^"\s]+)"?} $line -> path]} {
-            if {[string match ../circuits/* $path]} {
+            if {[string match ../circuits/* $path] || $path eq "cells.inc"} {
                 continue
             }
             set line ".include \"[file join $root benches $path]\""

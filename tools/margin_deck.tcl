@@ -3,15 +3,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # quad instances in the filter and their device counts
-set quads {xcore1.xq1 24 xcore1.xq3 24 xq2 24 xq4 36 xservo.xrep 8}
-
-set fh [open [file join $root benches offset.sp]]
-set includes [lrange [split [read $fh] \n] 1 12]
-close $fh
+set quads {xcore1.xq1 16 xcore1.xq3 16 xq2 16 xq4 24 xservo.xrep 8}
 
 set lines [list "* Quad triode margin at full swing" \
     "* Made by tools/margin_deck.tcl, which writes every device probe out because ngspice substitutes no variable inside @ names." \
-    {*}$includes ".include fixture.inc" ".include nodeset.inc" "" "* 400 mVpp differential" ".param vpk=0.1" "" ".control" "save v(out) v(vcm)"]
+    ".include cells.inc" ".include fixture.inc" ".include nodeset.inc" "" "* 400 mVpp differential" ".param vpk=0.1" "" ".control" "save v(outp) v(outn) v(vcm)"]
 foreach {quad count} $quads {
     for {set i 1} {$i <= $count} {incr i} {
         set device "@n.xdut.$quad.xm$i.nsg13_hv_nmos"
