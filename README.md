@@ -1,26 +1,26 @@
 # Redtow
 
-Redtow is a 100 kHz second-order Butterworth low-pass filter for IHP SG13G2, placed ahead of an ADC as its anti-aliasing filter. It is a MOSFET-C Tow-Thomas biquad built from two differential current voltage conveyors (DCVCs). Four Czarnul quads of ohmic sg13_hv NMOS devices act as the conductances G1 to G4, and two cap_cmim capacitors integrate at the DCVC Z nodes. A replica-conductance servo sets the quad gate voltage Va so that G tracks a bench current over a bench voltage, and four static trim pins scale that current to cover capacitor spread and replica mismatch. The filter runs from one 3.3 V rail (3.0 to 3.6 V) from -40 C to 105 C.
+Redtow is a 100 kHz second-order Butterworth low-pass filter for IHP SG13G2, placed ahead of an ADC as its anti-aliasing filter. It is a MOSFET-C Tow-Thomas biquad built from two differential current voltage conveyors (DCVCs). Four Czarnul quads of ohmic sg13_hv NMOS devices act as the conductances G1 to G4, and cap_cmim capacitors integrate at the four DCVC Z nodes. A replica-conductance servo sets the quad gate voltage Va so that G tracks a bench current over a bench voltage, and four static trim pins scale that current to cover capacitor spread and replica mismatch. The filter runs from one 3.3 V rail (3.0 to 3.6 V) from -40 C to 105 C.
 
 ```
- inp,inn ──[Q3 +G3]──┐                                       ┌──[Q2 +G2]──┐
- out ──────[Q1 -G1]──┼── X1,X2 [DCVC1] Z1 ─┤C1   O1 ── bp ───┤            ├── X1,X2 [DCVC2] Z2 ─┤C2   O2 ── out
- bp ───────[Q4 -G4]──┘                                       └────────────┘
+ inp,inn ─────[Q3]──┐                                        ┌──[Q2]──┐
+ outp,outn ───[Q1]──┼── X1,X2 [DCVC1] Z1+,Z1- ┤C  O1+,O1- ── bpp,bpn ─┤        ├── X1,X2 [DCVC2] Z2+,Z2- ┤C  O2+,O2- ── outp,outn
+ bpp,bpn ─────[Q4]──┘                                        └────────┘
 
  servo:  vref taps ─[refbuf x2]─ p,n ─[replica]─ X1,X2 ── OTA ── Va ──► every quad
          ibias, trim[3:0] ── DAC ──► replica X1,X2      vref ─[vb_gen]─ Vb ──► every quad
 ```
 
-With C1 = C2 = C, omega0 = G/C and Q = omega0 C/G4. G3 = G1 sets unity DC gain, and G4 = 1.5 G by unit count sets Q near 0.69 with the DCVC poles included.
+The signal path is fully differential. Each quad takes a balanced pair and feeds the two X inputs of its DCVC, which copies IX1 - IX2 into Z+ and its negative into Z-. A capacitor C at every Z node integrates, and a matched-pair buffer drives each output. A common-mode loop in each DCVC holds the mean of its two outputs at vcm. The differential integrator gain is 2G/(sC), so omega0 = 2G/C and Q = omega0 C/(2 G4). Q1 and Q3 are the same cell with the same gate order, and every sign is set by crossing a pair of wires. G3 = G1 sets unity DC gain, and G4 = 1.5 G by unit count sets Q near 0.69 with the DCVC poles included. C is 150 pF at each Z node and G is 47 uS.
 
 ## Pins
 
 | pin | direction | value |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, vss is the substrate |
-| inp, inn | input | up to 400 mVpp differential about 1.2 V, 5 to 16 kohm a leg |
-| out | output | low-pass about vcm, drives 5 pF |
-| bp | output | band-pass about vcm, for test, 1 pF at most |
+| inp, inn | input | up to 400 mVpp differential about 1.2 V. Each leg is loaded by about 1/(k G), 3 to 5 kohm |
+| outp, outn | output | low-pass, differential about vcm, drives 5 pF on each |
+| bpp, bpn | output | band-pass, differential about vcm, for test, 1 pF at most on each |
 | vcm | input | 1.2 V signal common mode |
 | vref | input | 1.8 V reference, the ADC's |
 | ibias | input | 10 uA into the pin |
