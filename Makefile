@@ -24,7 +24,28 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-layout lvs pex model trim-map datasheet:
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CONFIG = build/config/layout.toml
+
+# draw the blocks in Magic and render the quad
+layout:
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/core1.tcl </dev/null
+	$(PYTHON_EXE) layout/picture.py build/layout/quad.gds build/layout/quad.png 900
+
+# check the drawn blocks: KLayout DRC, then the Magic and netgen match
+lvs: layout $(LAYOUT_CONFIG)
+	signoff run $(LAYOUT_CONFIG) -j 1 -v --only drc,lvs
+
+# extract the drawn blocks to build/extracted
+pex: layout $(LAYOUT_CONFIG)
+	signoff extract $(LAYOUT_CONFIG) quad quad4
+
+$(LAYOUT_CONFIG): layout/layout.toml.in
+	@mkdir -p build/config
+	cp layout/layout.toml.in $@
+
+model trim-map datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
