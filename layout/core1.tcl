@@ -26,6 +26,8 @@ set ring_gap 0.8
 set ring_width 0.6
 
 # quad rows of two units a position, by contact and by gate, with a dummy at each end
+# Each dummy gate takes its row's end net rather than vss, because the dummy shares that
+# diffusion and LVS drops a dummy only when its drain, gate and source are one net.
 set row_nets(first) {x1 x1 p x2 n x1 n x2 p x1 x1}
 set row_nets(second) {x2 x2 n x1 p x2 p x1 n x2 x2}
 set row_gates(first) {x1 va vb va vb vb va vb va x1}
