@@ -108,3 +108,59 @@ Status of the second review
    * - S3
      - fixed
      - The locked startup row is kept, with presets now applied to the operating point at zero supply. The row startup_live releases Va, Z1 and Z2 from every combination of rails with the supply already up (checked at tt: all three start at 3.3 V), and vref_late brings vref 3 ms after the supply. Both settle well inside 200 us at every corner.
+
+Revision 3, balanced signal path
+--------------------------------
+
+The first transistor design missed the THD row by 24 dB at ss. A DC sweep of one quad (L = 7.7 um, W = 1 um, Vb = 2.88 V, X held at 1.2 V, harmonics of a 0.2 V peak differential sine taken from the DC curve) showed why:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - tt, 27 C
+     - ss, -40 C
+   * - single-ended (V2 against vcm), HD2
+     - -41 dBc
+     - -31 dBc
+   * - single-ended, HD3
+     - -50 dBc
+     - -48 dBc
+   * - balanced, HD2
+     - below -140 dBc
+     - below -140 dBc
+   * - balanced, HD3
+     - -62 dBc
+     - -59 dBc
+
+The quad cancels only what does not depend on its gate, and mobility reduction couples gate and channel potential, so a single-ended drive keeps an even term that no bias point inside a 3.0 V supply removes. The signal path was therefore made fully differential, with complementary Z outputs in each DCVC, 150 pF at every Z node and a quad unit of L = 3 um. The revised plan was read once more for faults by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The DCVC noise share left out the X1 - X2 voltage noise, which reaches the output times 3.4 k through DCVC1 and k through DCVC2, so larger capacitors do not lower it. At ff with k = 6 and the first X stage (13 to 16 nV/rtHz) the X stages alone give 95 to 120 uV.
+     - blocks noise at ff
+     - X1 - X2 noise of at most 10 nV/rtHz from 100 Hz, flicker included, and the noise budget re-split between quads (76 uV), X stages (70 uV) and the rest (30 uV).
+     - Row noise at every corner. The benches dcvc1 and dcvc2 print the X1 - X2 noise density at 1 kHz and 100 kHz.
+   * - T2
+     - The unity-gain bench of a DCVC has no integrating capacitor, so its crossover is 2G/CpZ. With G = 47 uS and CpZ of about 1.1 pF it lies near 9.6 MHz, close to the 15 MHz poles, with about 25 degrees of phase margin.
+     - blocks dcvc_overshoot
+     - About 4 pF of cap_cmim at each Z node inside the cell, counted in CpZ and taken out of C-hat.
+     - Row dcvc_overshoot at every corner, and the own row zcm_pm in the same bench.
+   * - T3
+     - A Z pair split to opposite rails latches the filter, and the Z common-mode loop cannot see it, because the two outputs still average near vcm. The quads' square-law term then draws about 130 uA a quad out of each X node and cuts the X followers off.
+     - blocks startup
+     - The X return or a differential Z clamp handles the railed case.
+     - Rows startup and startup_live, with Va and all four Z nodes preset at either rail, every Z pair split both ways, and the overload row.
+   * - T4
+     - The servo's second operating point was to become a bench failure rather than be removed. With a fixed seed, at least one of 30 offset samples lands there with a probability of about 64 %.
+     - blocks offset
+     - The loop is broken at Va and Va is swept from 0 to vdd in every mismatch sample at every corner, and every crossing but one is removed. Offset and noise take their operating point from a power-up transient or stop when the servo is out of regulation.
+     - Own row va_crossings over 30 samples at every corner, and the offset row over 30 samples.
