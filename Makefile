@@ -27,19 +27,26 @@ signoff:
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CONFIG = build/config/layout.toml
 
-# draw the blocks in Magic and render the quad
+# draw the blocks in Magic, add the resistor blocks to the test cell and render both
 layout:
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/core1.tcl </dev/null
+	$(PYTHON_EXE) layout/extblock.py build/layout/layout_test.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/quad.gds build/layout/quad.png 900
+	$(PYTHON_EXE) layout/picture.py build/layout/layout_test.gds build/layout/layout_test.png 900
 
 # check the drawn blocks: KLayout DRC, then the Magic and netgen match
-lvs: layout $(LAYOUT_CONFIG)
+lvs: layout $(LAYOUT_CONFIG) build/layout/core1_lvs.spice
 	signoff run $(LAYOUT_CONFIG) -j 1 -v --only drc,lvs
 
 # extract the drawn blocks to build/extracted
 pex: layout $(LAYOUT_CONFIG)
 	signoff extract $(LAYOUT_CONFIG) quad quad4
+
+# core1 for LVS, without the wire estimates: cparasitic is an ideal capacitor that can't be drawn
+build/layout/core1_lvs.spice: circuits/core1.spice circuits/dcvc.spice circuits/quad.spice
+	@mkdir -p build/layout
+	sed '/cparasitic/d' $^ > $@
 
 $(LAYOUT_CONFIG): layout/layout.toml.in
 	@mkdir -p build/config
