@@ -4,24 +4,33 @@
 * Bias the blocks
 XBIAS ib ibo ibp ibn ibv ibd vdd vdd vss bias ; one 10 uA output to each child, the sixth tied to vdd
 
-* Tap vref at 7/9 and 5/9
-XR1 vref r1 vss rppd w=2u l=154u ; 20 kohm unit, 10 uA from vref
-XR2 r1 tp vss rppd w=2u l=154u ; tap unit
-XR3 tp r3 vss rppd w=2u l=154u ; tap unit
-XR4 r3 tn vss rppd w=2u l=154u ; tap unit
-XR5 tn r5 vss rppd w=2u l=154u ; tap unit
-XR6 r5 r6 vss rppd w=2u l=154u ; tap unit
-XR7 r6 r7 vss rppd w=2u l=154u ; tap unit
-XR8 r7 r8 vss rppd w=2u l=154u ; tap unit
-XR9 r8 vss vss rppd w=2u l=154u ; tap unit
+* Tap vref at 13/18 and 11/18
+XR1 vref r1 vss rppd w=2u l=77u ; 10 kohm unit, 10 uA from vref
+XR2 r1 r2 vss rppd w=2u l=77u ; tap unit
+XR3 r2 r3 vss rppd w=2u l=77u ; tap unit
+XR4 r3 r4 vss rppd w=2u l=77u ; tap unit
+XR5 r4 tp vss rppd w=2u l=77u ; tap unit, 1.3 V below
+XR6 tp r6 vss rppd w=2u l=77u ; tap unit
+XR7 r6 tn vss rppd w=2u l=77u ; tap unit, 1.1 V below
+XR8 tn r8 vss rppd w=2u l=77u ; tap unit
+XR9 r8 r9 vss rppd w=2u l=77u ; tap unit
+XR10 r9 r10 vss rppd w=2u l=77u ; tap unit
+XR11 r10 r11 vss rppd w=2u l=77u ; tap unit
+XR12 r11 r12 vss rppd w=2u l=77u ; tap unit
+XR13 r12 r13 vss rppd w=2u l=77u ; tap unit
+XR14 r13 r14 vss rppd w=2u l=77u ; tap unit
+XR15 r14 r15 vss rppd w=2u l=77u ; tap unit
+XR16 r15 r16 vss rppd w=2u l=77u ; tap unit
+XR17 r16 r17 vss rppd w=2u l=77u ; tap unit
+XR18 r17 vss vss rppd w=2u l=77u ; tap unit
 
 * Drive the replica inputs
-XBP tp p ibp vdd vss refbuf ; drives the 7/9 tap into the replica under 10 ohm
-XBN tn n ibn vdd vss refbuf ; drives the 5/9 tap, matched to XBP
+XBP tp p ibp vdd vss refbuf ; drives the 1.3 V tap into the replica under 10 ohm
+XBN tn n ibn vdd vss refbuf ; drives the 1.1 V tap, matched to XBP
 
 * Replica and trim current
-XREP p n x1 x2 va vb vss replica ; G/3 by two units a position, so the taps see a third of the current
-XDAC t0 t1 t2 t3 ibd x2 x1 vdd vss trim_dac ; sources into x1 and sinks from x2, 0.88 to 1.20 of 1.674 uA
+XREP p n x1 x2 va vb vss replica ; G/2 by two units a position, so the refbufs source half the quad current
+XDAC t0 t1 t2 t3 ibd x2 x1 vdd vss trim_dac ; sources into x1 and sinks from x2, 0.88 to 1.20 of 2.355 uA
 
 * Null x1 - x2 through va
 XOTA x2 x1 vo ibo vdd vss ota ; inp on x2 and inn on x1 give the loop its negative sign
