@@ -29,8 +29,8 @@ XQ4 vcm vcm vcm vcm va vb 0 quad4
 * Measure k on unit devices
 VKA ka 0 {vcm+1m}
 VKB kb 0 {vcm+1m}
-XKA ka va vcm 0 sg13_hv_nmos w=1u l=7.7u
-XKB kb vb vcm 0 sg13_hv_nmos w=1u l=7.7u
+XKA ka va vcm 0 sg13_hv_nmos w=0.9u l=3u
+XKB kb vb vcm 0 sg13_hv_nmos w=0.9u l=3u
 
 * Preset va for start-up
 VPRE pre 0 dc 0
@@ -44,7 +44,7 @@ op
 let ga = -i(vka)/1m
 let gb = -i(vkb)/1m
 let k = (ga + gb)/(gb - ga)
-let g_us = 6*(gb - ga)*1e6
+let g_us = 4*(gb - ga)*1e6
 let va_v = v(va)
 let vb_v = v(vb)
 let vpn_v = v(xservo.p) - v(xservo.n)
