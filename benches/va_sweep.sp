@@ -23,37 +23,28 @@ let vsup = v(vdd)
 set vsupply = "$&vsup"
 
 * Sweep va up from vss and count the sign changes of vo - va
-dc vva 0 $vsupply 5m
-let va_cross = 0
+dc vva 0 $vsupply 10m
 let d = v(vo) - v(va)
+let last = length(d) - 1
+let first = last - 1
+let change = (d[1,$&last]*d[0,$&first] le 0)
+let found = mean(change)*length(change)
 let sweep = v(va)
-let found = 0
-let i = 1
-while i < length(d)
-  if d[i]*d[i - 1] <= 0
-    let found = found + 1
-    let va_cross = sweep[i - 1] + (sweep[i] - sweep[i - 1])*d[i - 1]/(d[i - 1] - d[i])
-  end
-  let i = i + 1
-end
+let index = vecmax(change*vector(length(change)))
+let next = index + 1
+let va_top = sweep[$&index] + (sweep[$&next] - sweep[$&index])*d[$&index]/(d[$&index] - d[$&next])
 echo "rising sweep: $&found crossings"
 set found_up = "$&found"
-set va_up = "$&va_cross"
+set va_up = "$&va_top"
 
 * Sweep back down from vdd
 * Each direction follows its own branch, so a second solution on either one counts.
-dc vva $vsupply 0 -5m
+dc vva $vsupply 0 -10m
 let d = v(vo) - v(va)
-let sweep = v(va)
-let found = 0
-let i = 1
-while i < length(d)
-  if d[i]*d[i - 1] <= 0
-    let found = found + 1
-    let va_cross = sweep[i - 1] + (sweep[i] - sweep[i - 1])*d[i - 1]/(d[i - 1] - d[i])
-  end
-  let i = i + 1
-end
+let last = length(d) - 1
+let first = last - 1
+let change = (d[1,$&last]*d[0,$&first] le 0)
+let found = mean(change)*length(change)
 echo "falling sweep: $&found crossings"
 let crossings = found
 if $found_up > found
