@@ -1,0 +1,56 @@
+Servo equilibria with the loop broken at Va
+.include ../circuits/servo.spice
+
+* Feed supplies and references
+VDD vdd 0 {vdd}
+VREF vref 0 1.8
+VBS bs 0 {vdd}
+IB bs ib 10u
+
+* Set trim code 1000
+VT3 t3 0 {vdd}
+VT2 t2 0 0
+VT1 t1 0 0
+VT0 t0 0 0
+
+* Force va apart from the OTA output
+XSERVO vref ib t0 t1 t2 t3 vo va vb vdd 0 servo
+VVA va 0 {vcm}
+
+.control
+op
+let vsup = v(vdd)
+set vsupply = "$&vsup"
+
+* Sweep va up from vss and count the sign changes of vo - va
+dc vva 0 $vsupply 10m
+let d = v(vo) - v(va)
+let last = length(d) - 1
+let first = last - 1
+let change = (d[1,$&last]*d[0,$&first] le 0)
+let found = mean(change)*length(change)
+let sweep = v(va)
+let index = vecmax(change*vector(length(change)))
+let next = index + 1
+let va_top = sweep[$&index] + (sweep[$&next] - sweep[$&index])*d[$&index]/(d[$&index] - d[$&next])
+echo "rising sweep: $&found crossings"
+set found_up = "$&found"
+set va_up = "$&va_top"
+
+* Sweep back down from vdd
+* Each direction follows its own branch, so a second solution on either one counts.
+dc vva $vsupply 0 -10m
+let d = v(vo) - v(va)
+let last = length(d) - 1
+let first = last - 1
+let change = (d[1,$&last]*d[0,$&first] le 0)
+let found = mean(change)*length(change)
+echo "falling sweep: $&found crossings"
+let crossings = found
+if $found_up > found
+  let crossings = $found_up
+end
+let va_cross = $va_up
+print crossings va_cross
+.endc
+.end
