@@ -85,3 +85,12 @@ Longer sinks, longer pull-ups and the larger resistors together made the filter'
 
 ## Operating point found with the servo out of regulation
 With the larger degeneration resistors, 4 of 30 mismatch samples at tt lost their trim search. Those resistors were therefore taken out again, and the offset sigma returned to 7.7 mV. With the remaining DCVC, one sample in 30 still fell back to the transient operating point. Raising the DC iteration limit (itl1 = 500) let Newton converge, but in two samples it converged to a solution with Va at 1.12 V, all Va-gated quad devices off, a 0.25 V error across the servo OTA inputs and f0 near 250 kHz. The trim search then read a non-monotonic f0 and picked an end code. Nodeset hints on the replica X nodes and the OTA fold and mirror nodes now start Newton near the regulated state, which the same sample then reaches (Va = 2.64 V). The start-up benches, which power up from presets in a transient, settle in every case, so this solution is not reached from a real start. It remains a hazard for any DC analysis of the filter without the hints.
+
+## The unregulated operating point was no equilibrium
+The first cut's mismatch sample 7 (seed 7) once converged at DC with Va at 1.12 V. Its operating point could not be reached again at tt, -40 C or 105 C for any of 30 seeds, with or without the nodeset hints. With Va forced to 1.1 V the OTA sources 1.43 uA into va, and a sweep of the forcing source shows the OTA current crossing zero only once, at Va = 2.66 V. A transient started from that state (.ic at its node voltages, tt, code 0) was back within 2 mV of 2.6575 V after 35 us. The earlier solution was a false Newton convergence on the high-impedance Va node, not a second equilibrium. The bench va_sweep now breaks the loop at Va, sweeps it both ways and counts the crossings in every mismatch sample, and the ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart.
+
+## Crossing count cost most of a run
+A control-language loop over 660 sweep points a direction made each va_sweep run take about 8 s. ngspice also kept the quotes of a foreach list in the dc arguments. Two explicit sweeps with vector operations on 10 mV steps bring a run to 3 to 6 s.
+
+## Short fractional trim cell
+At 77 um the fixed fractional cell of the rescaled DAC gave 0.885 of nominal at code 0. At 85 um it gives 0.882, within the 0.88 to 1.20 range.
