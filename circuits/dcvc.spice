@@ -1,5 +1,5 @@
-* Differential current voltage conveyor
-.subckt dcvc x1 x2 z o vcm ib vdd vss params: xs=1 rl=80u os=1
+* Balanced current voltage conveyor
+.subckt dcvc x1 x2 zp zn op on vcm ib vdd vss params: xs=1 rl=80u os=1
 
 * bias mirrors
 XMB1 ib ib vss vss sg13_hv_nmos w=4u l=2u ; takes the 10 uA bias, 4/2 unit sets 10 uA per mirror unit
@@ -17,52 +17,72 @@ XRB10 vdd sp vss rppd w=1u l=230u ; 0.6 V at 10 uA, as the sink diode
 XMB11 pd ib vss vss sg13_hv_nmos w=4u l=2u ; 10 uA out of the pull-up diode
 
 * reference follower
-XMR vg vg vcm vcm sg13_hv_pmos w={xs*80u} l=4u ; half an X follower at half its current, so X1 and X2 copy vcm
-XMRS vg ib vss vss sg13_hv_nmos w={xs*2u} l=2u ; half unit
+XMR vg vg vcm vcm sg13_hv_pmos w=80u l=4u ng=4 ; a quarter of an X follower at a quarter of its current, so X1 and X2 copy vcm
+XMRS vg ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
 XCWR vg vss cparasitic c=20f ; wire estimate
-XCG vg vss cap_cmim w=36u l=36u ; holds the follower gates still, because their Cgs couples X into vg and the loop rang with large followers
+XCG vg vss cap_cmim w=36u l=36u ; holds the follower gates still, because their Cgs couples X into vg
 
 * X1 follower
-XM1A d1 vg x1 x1 sg13_hv_pmos w={xs*160u} l=4u ; same current density as the reference follower, large against X offset and flicker
-XM1AS d1 nd s1a vss sg13_hv_nmos w={xs*40u} l=4u ; one unit per scale
-XR1AS s1a vss vss rppd w={xs*2u} l=346u ; degeneration, as the sink diode
-XM1AB x1 pd p1a vdd sg13_hv_pmos w={xs*30u} l=4u ; follower current plus the shunt quiescent current, 1.5 units
-XR1AB vdd p1a vss rppd w={xs*1.5u} l=230u ; degeneration, as the pull-up diode
-XM2A k1 d1 n2a vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt, absorbs the X current
-XR2A n2a vss vss rppd w={xs*1u} l=92u ; 0.12 V at the 5 uA quiescent current sets the copy match against Vt and leaves the follower 0.25 V at ss
+XM1A d1 vg x1 x1 sg13_hv_pmos w=320u l=4u ng=16 ; 20 uA for the X1 - X2 noise, the same in both cells
+XM1AS d1 nd s1a vss sg13_hv_nmos w=80u l=4u ng=8 ; two sink units
+XR1AS s1a vss vss rppd w=4u l=346u ; degeneration, as the sink diode
+XM1AB x1 pd p1a vdd sg13_hv_pmos w={40u+xs*10u} l=4u ; follower current plus the shunt quiescent current
+XR1AB vdd p1a vss rppd w={2u+xs*0.5u} l=230u ; degeneration, as the pull-up diode
+XM2A k1 d1 n2a vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt, 5 uA quiescent per unit of xs
+XR2A n2a vss vss rppd w={xs*1u} l=92u ; 0.12 V sets the copy match against Vt and leaves the follower 0.25 V at ss
 XM2AC x1 cn k1 vss sg13_hv_nmos w={xs*10u} l=1u ; cascode matches the shunt drain to its copies
 
 * X2 follower
-XM1B d2 vg x2 x2 sg13_hv_pmos w={xs*160u} l=4u ; same current density as the reference follower, large against X offset and flicker
-XM1BS d2 nd s1b vss sg13_hv_nmos w={xs*40u} l=4u ; one unit per scale
-XR1BS s1b vss vss rppd w={xs*2u} l=346u ; degeneration, as the sink diode
-XM1BB x2 pd p1b vdd sg13_hv_pmos w={xs*30u} l=4u ; follower current plus the shunt quiescent current, 1.5 units
-XR1BB vdd p1b vss rppd w={xs*1.5u} l=230u ; degeneration, as the pull-up diode
-XM2B k2 d2 n2b vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt, absorbs the X current
+XM1B d2 vg x2 x2 sg13_hv_pmos w=320u l=4u ng=16 ; as XM1A
+XM1BS d2 nd s1b vss sg13_hv_nmos w=80u l=4u ng=8 ; two sink units
+XR1BS s1b vss vss rppd w=4u l=346u ; degeneration, as the sink diode
+XM1BB x2 pd p1b vdd sg13_hv_pmos w={40u+xs*10u} l=4u ; as XM1AB
+XR1BB vdd p1b vss rppd w={2u+xs*0.5u} l=230u ; as XR1AB
+XM2B k2 d2 n2b vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt
 XR2B n2b vss vss rppd w={xs*1u} l=92u ; as XR2A
-XM2BC x2 cn k2 vss sg13_hv_nmos w={xs*10u} l=1u ; cascode matches the shunt drain to its copies
+XM2BC x2 cn k2 vss sg13_hv_nmos w={xs*10u} l=1u ; as XM2AC
 XCWX1 x1 vss cparasitic c=30f ; wire estimate
 XCWX2 x2 vss cparasitic c=30f ; wire estimate
 
-* Z mirrors
-XMZA kz1 d1 nza vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X1 shunt
-XRZA nza vss vss rppd w={xs*1u} l=92u ; as XR2A
-XMZAC pz cn kz1 vss sg13_hv_nmos w={xs*10u} l=1u ; cascode
-XMZP qz1 pz zp1 vdd sg13_hv_pmos w={xs*10u} l=2u ; turns the X1 copy round to source into Z
-XRZP vdd zp1 vss rppd w={xs*1u} l=231u ; 0.3 V of degeneration sets the match and noise of the turn-round
-XMZPC pz cp qz1 vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode, its drain closes the diode
-XMZO qz2 pz zp2 vdd sg13_hv_pmos w={xs*10u} l=2u ; X1 current out of Z
-XRZO vdd zp2 vss rppd w={xs*1u} l=231u ; as XRZP
-XCZP vdd zp1 cap_cmim w={xs*32u} l=32u ; bypasses XRZP above about 2 MHz, because the degenerated turn-round alone rang in the unity-gain loop
-XCZO vdd zp2 cap_cmim w={xs*32u} l=32u ; as XCZP
-XMZOC z cp qz2 vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode for R_Z
-XMZB kz2 d2 nzb vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X2 shunt, sinks from Z
-XRZB nzb vss vss rppd w={xs*1u} l=92u ; as XR2A
-XMZBC z cn kz2 vss sg13_hv_nmos w={xs*10u} l=1u ; cascode for R_Z
-XCWZ z vss cparasitic c=30f ; wire estimate
-XCZ z vss cap_cmim w=44u l=44u ; 2.9 pF keeps G/CpZ below the 9 MHz p_i of the degenerated mirrors, so a unity-gain quad amplifier settles within 10 % overshoot
+* Z+ mirrors
+XMPA kpa d1 npa vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X1 shunt
+XRPA npa vss vss rppd w={xs*1u} l=92u ; as XR2A
+XMPAC gp cn kpa vss sg13_hv_nmos w={xs*10u} l=1u ; cascode
+XMPD qpd gp spd vdd sg13_hv_pmos w={xs*10u} l=2u ; turns the X1 copy round to source into Z+
+XRPD vdd spd vss rppd w={xs*1u} l=231u ; 0.3 V of degeneration sets the match and noise of the turn-round
+XMPDC gp cp qpd vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode, its drain closes the diode
+XMPO qpo gp spo vdd sg13_hv_pmos w={xs*10u} l=2u ; X1 current into Z+
+XRPO vdd spo vss rppd w={xs*1u} l=231u ; as XRPD
+XCPD vdd spd cap_cmim w={xs*32u} l=32u ; bypasses XRPD above about 2 MHz, because the degenerated turn-round alone rang in the unity-gain loop
+XCPO vdd spo cap_cmim w={xs*32u} l=32u ; as XCPD
+XMPOC zp cp qpo vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode for R_Z
+XMPB kpb d2 npb vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X2 shunt, sinks from Z+
+XRPB npb vss vss rppd w={xs*1u} l=92u ; as XR2A
+XMPBC zp cn kpb vss sg13_hv_nmos w={xs*10u} l=1u ; cascode for R_Z
 
-* common-mode sense
+* Z- mirrors
+XMNB knb d2 nnb vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X2 shunt
+XRNB nnb vss vss rppd w={xs*1u} l=92u ; as XR2A
+XMNBC gn cn knb vss sg13_hv_nmos w={xs*10u} l=1u ; cascode
+XMND qnd gn snd vdd sg13_hv_pmos w={xs*10u} l=2u ; turns the X2 copy round to source into Z-
+XRND vdd snd vss rppd w={xs*1u} l=231u ; as XRPD
+XMNDC gn cp qnd vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode, its drain closes the diode
+XMNO qno gn sno vdd sg13_hv_pmos w={xs*10u} l=2u ; X2 current into Z-
+XRNO vdd sno vss rppd w={xs*1u} l=231u ; as XRPD
+XCND vdd snd cap_cmim w={xs*32u} l=32u ; as XCPD
+XCNO vdd sno cap_cmim w={xs*32u} l=32u ; as XCPD
+XMNOC zn cp qno vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode for R_Z
+XMNA kna d1 nna vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X1 shunt, sinks from Z-
+XRNA nna vss vss rppd w={xs*1u} l=92u ; as XR2A
+XMNAC zn cn kna vss sg13_hv_nmos w={xs*10u} l=1u ; cascode for R_Z
+
+* Z capacitance
+XCZP zp vss cap_cmim w=90u l=90u ; 12 pF puts the unity-gain crossover 2G/CpZ near 1.3 MHz, where p_i and p_v lag little even at ff
+XCZN zn vss cap_cmim w=90u l=90u ; as XCZP
+XCWZP zp vss cparasitic c=30f ; wire estimate
+XCWZN zn vss cparasitic c=30f ; wire estimate
+
+* X common-mode sense
 XMSA ks1 d1 nsa vss sg13_hv_nmos w={xs*7.5u} l=2u ; half copy of the X1 shunt
 XRSA nsa vss vss rppd w={xs*1u} l=184u ; twice XR2A, for the same drop at half the current
 XMSAC s cn ks1 vss sg13_hv_nmos w={xs*5u} l=1u ; cascode
@@ -70,7 +90,7 @@ XMSB ks2 d2 nsb vss sg13_hv_nmos w={xs*7.5u} l=2u ; half copy of the X2 shunt
 XRSB nsb vss vss rppd w={xs*1u} l=184u ; as XRSA
 XMSBC s cn ks2 vss sg13_hv_nmos w={xs*5u} l=1u ; cascode
 XMSR s pb vdd vdd sg13_hv_pmos w={xs*10u} l=2u ; one shunt quiescent current, the sum of the half copies
-XCS s vss cap_cmim w=28u l=28u ; dominant pole of the return loop, twice the area for margin against the slower shunt node
+XCS s vss cap_cmim w=28u l=28u ; dominant pole of the return loop
 
 * class-AB return driver
 XMDA vss s ua ua sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output gate
@@ -84,21 +104,78 @@ XMDP vss la r r sg13_hv_pmos w={xs*20u} l=0.5u ; sinks the return current
 XRR1 r x1 vss rppd w=2u l={2*rl} ; matched pair splits the return in the same ratio on both half-cycles, twice rl to halve its 4kT/R current into X
 XRR2 r x2 vss rppd w=2u l={2*rl} ; as XRR1
 
-* matched-pair buffer
-XM18 t pb vdd vdd sg13_hv_pmos w={os*40u} l=2u ; tail of the matched pair
-XM16 n16 z t t sg13_hv_pmos w={os*20u} l=1u ; follower from Z
-XM17 c o t t sg13_hv_pmos w={os*20u} l=1u ; follower from O, matched to the one from Z
-XM20 n16 n16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower currents equal
-XM21 c n16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower currents equal
-XCC c vss cap_cmim w=20u l=20u ; sets the buffer bandwidth below the output pole of a 5 pF load
+* railed-pair rescue
+* A Z pair split to opposite rails draws up to 330 uA out of each X node through the quads' square-law term.
+* When either shunt falls below half its quiescent current, its gate node rises and both X nodes get the same rescue current.
+XMQA kq1 d1 nqa vss sg13_hv_nmos w=1.5u l=2u ; tenth of a unit shunt, 0.5 uA at rest
+XRQA nqa vss vss rppd w=1u l=920u ; same drop as XR2A
+XMQAC gq1 cn kq1 vss sg13_hv_nmos w=1u l=1u ; cascode
+XMQAS gq1 pb vdd vdd sg13_hv_pmos w=1u l=4u ; 0.25 uA threshold
+XCQA gq1 vss cap_cmim w=58u l=58u ; dominant pole of the rescue loop
+XMQB kq2 d2 nqb vss sg13_hv_nmos w=1.5u l=2u ; as XMQA
+XRQB nqb vss vss rppd w=1u l=920u ; as XRQA
+XMQBC gq2 cn kq2 vss sg13_hv_nmos w=1u l=1u ; cascode
+XMQBS gq2 pb vdd vdd sg13_hv_pmos w=1u l=4u ; as XMQAS
+XCQB gq2 vss cap_cmim w=58u l=58u ; as XCQA
+XMX1A vdd gq1 x1 vss sg13_hv_nmos w=20u l=1u ; off at rest, gate near vss
+XMX2A vdd gq1 x2 vss sg13_hv_nmos w=20u l=1u ; same current into X2, so the rescue is common mode
+XMX1B vdd gq2 x1 vss sg13_hv_nmos w=20u l=1u ; as XMX1A
+XMX2B vdd gq2 x2 vss sg13_hv_nmos w=20u l=1u ; as XMX2A
 
-* class-AB output
-XMOA vss c uo uo sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output gate
-XMOAB uo pb vdd vdd sg13_hv_pmos w=20u l=2u ; 10 uA
-XMOB vdd c lo vss sg13_hv_nmos w=2.5u l=0.5u ; level shift down for the PMOS output gate
-XMOBS lo ib vss vss sg13_hv_nmos w=4u l=2u ; 10 uA
-XMON vdd uo o vss sg13_hv_nmos w={os*30u} l=0.5u ; sources the load current, wide against its body effect for about 30 uA quiescent
-XMOP vss lo o o sg13_hv_pmos w={os*80u} l=0.5u ; sinks the load current
-XCWO o vss cparasitic c=30f ; wire estimate
+* Z+ buffer
+XMP18 tp pb vdd vdd sg13_hv_pmos w={os*40u} l=2u ; tail of the matched pair
+XMP16 np16 zp tp tp sg13_hv_pmos w={os*20u} l=1u ; follower from Z+
+XMP17 cpo op tp tp sg13_hv_pmos w={os*20u} l=1u ; follower from O+, matched to the one from Z+
+XMP20 np16 np16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower currents equal
+XMP21 cpo np16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower currents equal
+XCPC cpo vss cap_cmim w=20u l=20u ; sets the buffer bandwidth below the output pole of a 5 pF load
+XMPOA vss cpo upo upo sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output gate
+XMPOAB upo pb vdd vdd sg13_hv_pmos w=20u l=2u ; 10 uA
+XMPOB vdd cpo lpo vss sg13_hv_nmos w=2.5u l=0.5u ; level shift down for the PMOS output gate
+XMPOBS lpo ib vss vss sg13_hv_nmos w=4u l=2u ; 10 uA
+XMPON vdd upo op vss sg13_hv_nmos w={os*30u} l=0.5u ; sources the load current, wide against its body effect
+XMPOP vss lpo op op sg13_hv_pmos w={os*80u} l=0.5u ; sinks the load current
+XCWOP op vss cparasitic c=30f ; wire estimate
+
+* Z- buffer
+XMN18 tn pb vdd vdd sg13_hv_pmos w={os*40u} l=2u ; as XMP18
+XMN16 nn16 zn tn tn sg13_hv_pmos w={os*20u} l=1u ; follower from Z-
+XMN17 cno on tn tn sg13_hv_pmos w={os*20u} l=1u ; follower from O-, matched to the one from Z-
+XMN20 nn16 nn16 vss vss sg13_hv_nmos w={os*4u} l=2u ; as XMP20
+XMN21 cno nn16 vss vss sg13_hv_nmos w={os*4u} l=2u ; as XMP21
+XCNC cno vss cap_cmim w=20u l=20u ; as XCPC
+XMNOA vss cno uno uno sg13_hv_pmos w=10u l=0.5u ; as XMPOA
+XMNOAB uno pb vdd vdd sg13_hv_pmos w=20u l=2u ; 10 uA
+XMNOB vdd cno lno vss sg13_hv_nmos w=2.5u l=0.5u ; as XMPOB
+XMNOBS lno ib vss vss sg13_hv_nmos w=4u l=2u ; 10 uA
+XMNON vdd uno on vss sg13_hv_nmos w={os*30u} l=0.5u ; as XMPON
+XMNOP vss lno on on sg13_hv_pmos w={os*80u} l=0.5u ; as XMPOP
+XCWON on vss cparasitic c=30f ; wire estimate
+
+* Z common-mode sense
+XRCP op cs vss rhigh w=1u l=340u ; 500 kohm, negligible against the quad load on the outputs
+XRCN on cs vss rhigh w=1u l=340u ; as XRCP
+
+* Z common-mode amplifier
+XMCT ct pb vdd vdd sg13_hv_pmos w=4u l=2u ; 2 uA tail
+XMC1 c1 cs ct ct sg13_hv_pmos w=20u l=2u ; senses (O+ + O-)/2
+XMC2 c2 vcm ct ct sg13_hv_pmos w=20u l=2u ; senses vcm
+XMC3 c1 c1 vss vss sg13_hv_nmos w=2u l=2u ; load of the unused side
+XMC4 c2 c2 sc4 vss sg13_hv_nmos w=2u l=2u ; diode of the injection mirror
+XRC4 sc4 vss vss rhigh w=1u l=340u ; 0.5 V at 1 uA, so the injection noise is near 4kT/R
+
+* Z common-mode injection
+* A high output common mode raises the current of XMC2 and sinks more from both Z nodes.
+XMJP zp c2 sjp vss sg13_hv_nmos w=2u l=2u ; 1 uA at rest out of Z+
+XRJP sjp vss vss rhigh w=1u l=340u ; as XRC4
+XMJN zn c2 sjn vss sg13_hv_nmos w=2u l=2u ; 1 uA at rest out of Z-
+XRJN sjn vss vss rhigh w=1u l=340u ; as XRC4
+XMKD pk pk skd vdd sg13_hv_pmos w=2u l=2u ; diode of the standing sources
+XRKD vdd skd vss rhigh w=1u l=340u ; 0.5 V at 1 uA
+XMKS pk ib vss vss sg13_hv_nmos w=1u l=5u ; 1 uA
+XMKP zp pk skp vdd sg13_hv_pmos w=2u l=2u ; 1 uA at rest into Z+, balances XMJP
+XRKP vdd skp vss rhigh w=1u l=340u ; as XRKD
+XMKN zn pk skn vdd sg13_hv_pmos w=2u l=2u ; 1 uA at rest into Z-, balances XMJN
+XRKN vdd skn vss rhigh w=1u l=340u ; as XRKD
 
 .ends dcvc
