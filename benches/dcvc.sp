@@ -34,7 +34,7 @@ rsn2 stn s2n 100
 
 * DCVC1 as a unity-gain quad amplifier
 ib1 vdd ib1 10u
-XA1 a1x1 a1x2 a1zp a1zn a1op a1on vcm ib1 vdd 0 dcvc xs=2.4 rl=40u
+XA1 a1x1 a1x2 a1zp a1zn a1op a1on vcm ib1 vdd 0 dcvc xs=2.4 os=1.25
 XA1Q3 s1p s1n a1x1 a1x2 vb va 0 quad
 XA1Q1 a1op a1on a1x1 a1x2 va vb 0 quad
 XA1Q4 vcm vcm a1x1 a1x2 va vb 0 quad4
@@ -64,7 +64,7 @@ vb1n b1zn 0 dc {vcm} ac 1
 vb2p b2zp 0 dc {vcm} ac 1
 vb2n b2zn 0 dc {vcm} ac 1
 ib3 vdd ib3 10u
-XB1 b1x1 b1x2 b1zp b1zn b1op b1on vcm ib3 vdd 0 dcvc xs=2.4 rl=40u
+XB1 b1x1 b1x2 b1zp b1zn b1op b1on vcm ib3 vdd 0 dcvc xs=2.4 os=1.25
 XB1Q1 vcm vcm b1x1 b1x2 va vb 0 quad
 XB1Q3 vcm vcm b1x1 b1x2 va vb 0 quad
 XB1Q4 vcm vcm b1x1 b1x2 va vb 0 quad4

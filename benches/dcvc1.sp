@@ -27,7 +27,7 @@ cva va 0 1n
 * DCVC1 with Q1, Q3 and Q4 on X, and Q2 and Q4 on the outputs
 ib1 vdd ib1 10u
 vdd1 vdd vd1 0
-XD x1 x2 zp zn op on vcm ib1 vd1 0 dcvc xs=2.4 rl=40u
+XD x1 x2 zp zn op on vcm ib1 vd1 0 dcvc xs=2.4 os=1.25
 XDQ1 vcm vcm x1 x2 va vb 0 quad
 XDQ3 vcm vcm x1 x2 va vb 0 quad
 XDQ4 vcm vcm x1 x2 va vb 0 quad4
@@ -48,7 +48,7 @@ ib2 vdd ib2 10u
 vdd2 vdd vd2 0
 vrailp railp 0 2.1
 vrailn railn 0 0.4
-XR tx1 tx2 rzp rzn rop ron vcm ib2 vd2 0 dcvc xs=2.4 rl=40u
+XR tx1 tx2 rzp rzn rop ron vcm ib2 vd2 0 dcvc xs=2.4 os=1.25
 XRQ1 railp railn tx1 tx2 va vb 0 quad
 XRQ3 vcm vcm tx1 tx2 va vb 0 quad
 XRQ4 railp railn tx1 tx2 va vb 0 quad4
@@ -65,7 +65,7 @@ irx2 0 tx2 dc 0 ac 1 180
 * Switches hold Z+ at vdd and Z- at vss for the first 10 us.
 * Q1 and Q4 feed the outputs back to X, Q3 sits at vcm, and Z carries the filter's 150 pF.
 ib3 vdd ib3 10u
-XU ux1 ux2 uzp uzn uop uon vcm ib3 vdd 0 dcvc xs=2.4 rl=40u
+XU ux1 ux2 uzp uzn uop uon vcm ib3 vdd 0 dcvc xs=2.4 os=1.25
 XUQ1 uop uon ux1 ux2 va vb 0 quad
 XUQ3 vcm vcm ux1 ux2 va vb 0 quad
 XUQ4 uop uon ux1 ux2 va vb 0 quad4
@@ -95,8 +95,8 @@ option reltol=1e-4
 
 
 * supply current and the railed X stage from the operating point
-let idd_ua = -i(vdd1)[0]*1e6
-let railed_idd_ua = -i(vdd2)[0]*1e6
+let idd_ua = i(vdd1)[0]*1e6
+let railed_idd_ua = i(vdd2)[0]*1e6
 let railed_x1_mv = 1e3*(v(tx1)[0] - v(vcm)[0])
 let railed_x2_mv = 1e3*(v(tx2)[0] - v(vcm)[0])
 let railed_iz_ua = 1e6*i(vrzp)[0]

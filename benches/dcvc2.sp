@@ -87,8 +87,8 @@ option reltol=1e-4
 
 
 * supply current and the railed X stage from the operating point
-let idd_ua = -i(vdd1)[0]*1e6
-let railed_idd_ua = -i(vdd2)[0]*1e6
+let idd_ua = i(vdd1)[0]*1e6
+let railed_idd_ua = i(vdd2)[0]*1e6
 let railed_x1_mv = 1e3*(v(tx1)[0] - v(vcm)[0])
 let railed_x2_mv = 1e3*(v(tx2)[0] - v(vcm)[0])
 let railed_iz_ua = 1e6*i(vrzp)[0]

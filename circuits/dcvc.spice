@@ -5,10 +5,10 @@
 XMB1 ib ib vss vss sg13_hv_nmos w=4u l=2u ; takes the 10 uA bias, 4/2 unit sets 10 uA per mirror unit
 XMB2 pb ib vss vss sg13_hv_nmos w=4u l=2u ; one unit into the PMOS bias diode
 XMB3 pb pb vdd vdd sg13_hv_pmos w=20u l=2u ; PMOS unit of 10 uA
-XMB4 cn cn vss vss sg13_hv_nmos w=1u l=6u ; low W/L diode puts the NMOS cascode sources near 0.5 V
-XMB5 cn pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA into the cascode diode
-XMB6 cp cp vdd vdd sg13_hv_pmos w=1u l=8u ; low W/L diode leaves room for the Z mirror degeneration under the PMOS cascodes
-XMB7 cp ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA out of the cascode diode
+XMB4 cn cn vss vss sg13_hv_nmos w=1u l=12u ; low W/L diode puts the NMOS cascode sources near 0.5 V
+XMB5 cn pb vdd vdd sg13_hv_pmos w=5u l=2u ; 2.5 uA into the cascode diode
+XMB6 cp cp vdd vdd sg13_hv_pmos w=1u l=16u ; low W/L diode leaves room for the Z mirror degeneration under the PMOS cascodes
+XMB7 cp ib vss vss sg13_hv_nmos w=1u l=2u ; 2.5 uA out of the cascode diode
 XMB8 nd nd sn vss sg13_hv_nmos w=40u l=4u ; degenerated diode for the follower sinks
 XRB8 sn vss vss rppd w=2u l=346u ; 0.45 V at 10 uA, so the sink noise is near 4kT/R and its match is set by the resistor
 XMB9 nd pb vdd vdd sg13_hv_pmos w=20u l=2u ; 10 uA into the sink diode
@@ -17,27 +17,27 @@ XRB10 vdd sp vss rppd w=1u l=230u ; 0.6 V at 10 uA, as the sink diode
 XMB11 pd ib vss vss sg13_hv_nmos w=4u l=2u ; 10 uA out of the pull-up diode
 
 * reference follower
-XMR vg vg vcm vcm sg13_hv_pmos w=80u l=4u ng=4 ; a quarter of an X follower at a quarter of its current, so X1 and X2 copy vcm
+XMR vg vg vcm vcm sg13_hv_pmos w=46u l=4u ng=2 ; an X follower scaled to 5 uA at the same current density, so X1 and X2 copy vcm
 XMRS vg ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
 XCWR vg vss cparasitic c=20f ; wire estimate
 XCG vg vss cap_cmim w=36u l=36u ; holds the follower gates still, because their Cgs couples X into vg
 
 * X1 follower
-XM1A d1 vg x1 x1 sg13_hv_pmos w=320u l=4u ng=16 ; 20 uA for the X1 - X2 noise, the same in both cells
-XM1AS d1 nd s1a vss sg13_hv_nmos w=80u l=4u ng=8 ; two sink units
-XR1AS s1a vss vss rppd w=4u l=346u ; degeneration, as the sink diode
-XM1AB x1 pd p1a vdd sg13_hv_pmos w={40u+xs*10u} l=4u ; follower current plus the shunt quiescent current
-XR1AB vdd p1a vss rppd w={2u+xs*0.5u} l=230u ; degeneration, as the pull-up diode
+XM1A d1 vg x1 x1 sg13_hv_pmos w=320u l=4u ng=16 ; 35 uA and a large gate for the X1 - X2 noise, the same in both cells
+XM1AS d1 nd s1a vss sg13_hv_nmos w=140u l=4u ng=8 ; three and a half sink units
+XR1AS s1a vss vss rppd w=7u l=346u ; degeneration, as the sink diode
+XM1AB x1 pd p1a vdd sg13_hv_pmos w={70u+xs*10u} l=4u ; follower current plus the shunt quiescent current
+XR1AB vdd p1a vss rppd w={3.5u+xs*0.5u} l=230u ; degeneration, as the pull-up diode
 XM2A k1 d1 n2a vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt, 5 uA quiescent per unit of xs
 XR2A n2a vss vss rppd w={xs*1u} l=92u ; 0.12 V sets the copy match against Vt and leaves the follower 0.25 V at ss
 XM2AC x1 cn k1 vss sg13_hv_nmos w={xs*10u} l=1u ; cascode matches the shunt drain to its copies
 
 * X2 follower
 XM1B d2 vg x2 x2 sg13_hv_pmos w=320u l=4u ng=16 ; as XM1A
-XM1BS d2 nd s1b vss sg13_hv_nmos w=80u l=4u ng=8 ; two sink units
-XR1BS s1b vss vss rppd w=4u l=346u ; degeneration, as the sink diode
-XM1BB x2 pd p1b vdd sg13_hv_pmos w={40u+xs*10u} l=4u ; as XM1AB
-XR1BB vdd p1b vss rppd w={2u+xs*0.5u} l=230u ; as XR1AB
+XM1BS d2 nd s1b vss sg13_hv_nmos w=140u l=4u ng=8 ; three and a half sink units
+XR1BS s1b vss vss rppd w=7u l=346u ; degeneration, as the sink diode
+XM1BB x2 pd p1b vdd sg13_hv_pmos w={70u+xs*10u} l=4u ; as XM1AB
+XR1BB vdd p1b vss rppd w={3.5u+xs*0.5u} l=230u ; as XR1AB
 XM2B k2 d2 n2b vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt
 XR2B n2b vss vss rppd w={xs*1u} l=92u ; as XR2A
 XM2BC x2 cn k2 vss sg13_hv_nmos w={xs*10u} l=1u ; as XM2AC
@@ -83,13 +83,13 @@ XCWZP zp vss cparasitic c=30f ; wire estimate
 XCWZN zn vss cparasitic c=30f ; wire estimate
 
 * X common-mode sense
-XMSA ks1 d1 nsa vss sg13_hv_nmos w={xs*7.5u} l=2u ; half copy of the X1 shunt
-XRSA nsa vss vss rppd w={xs*1u} l=184u ; twice XR2A, for the same drop at half the current
-XMSAC s cn ks1 vss sg13_hv_nmos w={xs*5u} l=1u ; cascode
-XMSB ks2 d2 nsb vss sg13_hv_nmos w={xs*7.5u} l=2u ; half copy of the X2 shunt
-XRSB nsb vss vss rppd w={xs*1u} l=184u ; as XRSA
-XMSBC s cn ks2 vss sg13_hv_nmos w={xs*5u} l=1u ; cascode
-XMSR s pb vdd vdd sg13_hv_pmos w={xs*10u} l=2u ; one shunt quiescent current, the sum of the half copies
+XMSA ks1 d1 nsa vss sg13_hv_nmos w={xs*3.75u} l=2u ; quarter copy of the X1 shunt
+XRSA nsa vss vss rppd w={xs*1u} l=368u ; four times XR2A, for the same drop at a quarter of the current
+XMSAC s cn ks1 vss sg13_hv_nmos w={xs*2.5u} l=1u ; cascode
+XMSB ks2 d2 nsb vss sg13_hv_nmos w={xs*3.75u} l=2u ; quarter copy of the X2 shunt
+XRSB nsb vss vss rppd w={xs*1u} l=368u ; as XRSA
+XMSBC s cn ks2 vss sg13_hv_nmos w={xs*2.5u} l=1u ; cascode
+XMSR s pb vdd vdd sg13_hv_pmos w={xs*5u} l=2u ; half a shunt quiescent current, the sum of the quarter copies
 XCS s vss cap_cmim w=28u l=28u ; dominant pole of the return loop
 
 * class-AB return driver
@@ -130,9 +130,9 @@ XMP20 np16 np16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower cu
 XMP21 cpo np16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower currents equal
 XCPC cpo vss cap_cmim w=20u l=20u ; sets the buffer bandwidth below the output pole of a 5 pF load
 XMPOA vss cpo upo upo sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output gate
-XMPOAB upo pb vdd vdd sg13_hv_pmos w=20u l=2u ; 10 uA
+XMPOAB upo pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA
 XMPOB vdd cpo lpo vss sg13_hv_nmos w=2.5u l=0.5u ; level shift down for the PMOS output gate
-XMPOBS lpo ib vss vss sg13_hv_nmos w=4u l=2u ; 10 uA
+XMPOBS lpo ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
 XMPON vdd upo op vss sg13_hv_nmos w={os*30u} l=0.5u ; sources the load current, wide against its body effect
 XMPOP vss lpo op op sg13_hv_pmos w={os*80u} l=0.5u ; sinks the load current
 XCWOP op vss cparasitic c=30f ; wire estimate
@@ -145,9 +145,9 @@ XMN20 nn16 nn16 vss vss sg13_hv_nmos w={os*4u} l=2u ; as XMP20
 XMN21 cno nn16 vss vss sg13_hv_nmos w={os*4u} l=2u ; as XMP21
 XCNC cno vss cap_cmim w=20u l=20u ; as XCPC
 XMNOA vss cno uno uno sg13_hv_pmos w=10u l=0.5u ; as XMPOA
-XMNOAB uno pb vdd vdd sg13_hv_pmos w=20u l=2u ; 10 uA
+XMNOAB uno pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA
 XMNOB vdd cno lno vss sg13_hv_nmos w=2.5u l=0.5u ; as XMPOB
-XMNOBS lno ib vss vss sg13_hv_nmos w=4u l=2u ; 10 uA
+XMNOBS lno ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
 XMNON vdd uno on vss sg13_hv_nmos w={os*30u} l=0.5u ; as XMPON
 XMNOP vss lno on on sg13_hv_pmos w={os*80u} l=0.5u ; as XMPOP
 XCWON on vss cparasitic c=30f ; wire estimate
