@@ -77,7 +77,7 @@ set noaskquit
 * release from the split rails
 * A looser tolerance halves the run time and moves the release by well under 1 us.
 option reltol=1e-3
-tran 50n 50u
+tran 50n 90u
 let split = v(uop) - v(uon)
 meas tran railed_split_v find split at=10u
 meas tran release when split=0.02 fall=1 from=10.1u

@@ -34,8 +34,8 @@ XM2AC x1 cn k1 vss sg13_hv_nmos w={xs*10u} l=1u ; cascode matches the shunt drai
 
 * X2 follower
 XM1B d2 vg x2 x2 sg13_hv_pmos w=320u l=4u ng=16 ; as XM1A
-XM1BS d2 nd s1b vss sg13_hv_nmos w=140u l=4u ng=8 ; three and a half sink units
-XR1BS s1b vss vss rppd w=7u l=346u ; degeneration, as the sink diode
+XM1BS d2 nd s1b vss sg13_hv_nmos w=140u l=4u ng=8 ; as XM1AS
+XR1BS s1b vss vss rppd w=7u l=346u ; as XR1AS
 XM1BB x2 pd p1b vdd sg13_hv_pmos w={70u+xs*10u} l=4u ; as XM1AB
 XR1BB vdd p1b vss rppd w={3.5u+xs*0.5u} l=230u ; as XR1AB
 XM2B k2 d2 n2b vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt
