@@ -141,6 +141,8 @@ let dcvc1_zcm_cross_own_khz = cross1/1e3
 let dcvc2_zcm_cross_own_khz = cross2/1e3
 
 * loop gain with the filter's 150 pF at each Z node
+* C-hat adds to the node admittance seen at the break, so it is added to Y_dm here.
+unlet cross1 cross2 lag1 lag2
 let chat1 = 150p - cpz1
 let chat2 = 150p - cpz2
 let loop1 = (ac1.ycm1 - ydm1)/(ydm1 + j(2*pi*frequency*chat1))

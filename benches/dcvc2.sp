@@ -102,6 +102,7 @@ let alpha_n = -real(i(vzn)[0])/2
 let railed_alpha = real(i(vrzp)[0])/2
 let size = mag(gain)
 let edge = size[0]/sqrt(2)
+unlet pole
 meas ac pole when size=$&edge fall=1
 let p_i_mhz = pole/1e6
 let zx_ohm = real(v(x1)[0] - v(x2)[0])/2
@@ -144,10 +145,12 @@ let beta_100k_p = mag(v(op)[40])
 let beta_100k_n = mag(v(on)[40])
 let size = mag(v(op))
 let edge = size[0]/sqrt(2)
+unlet pole
 meas ac pole when size=$&edge fall=last
 let p_v_p_mhz = pole/1e6
 let size = mag(v(on))
 let edge = size[0]/sqrt(2)
+unlet pole
 meas ac pole when size=$&edge fall=last
 let p_v_n_mhz = pole/1e6
 let cpz_p_pf = -imag(i(vzp)[50])/(2*pi*1e6)*1e12
