@@ -8,7 +8,7 @@ Xq3 inn inp x1 x2 va vb vss quad ; G3 = G1 by the same four-unit quad, for unity
 Xq1 outp outn x1 x2 va vb vss quad ; G1, same cell and gate order as Q3, so their odd terms cancel in the DC gain
 
 * first DCVC, sized for the X load of Q1, Q3 and Q4
-Xdcvc1 x1 x2 zp zn bpp bpn vcm ib vdd vss dcvc xs=2.4 rl=40u ; xs = 2.4 scales the X stage to 3.5 k G of quad load, so alpha1 beta1 matches alpha2 beta2
+Xdcvc1 x1 x2 zp zn bpp bpn vcm ib vdd vss dcvc xs=2.4 os=1.25 ; xs = 2.4 scales the X stage to 3.5 k G of quad load and os = 1.25 the buffers to theirs, so alpha1 beta1 matches alpha2 beta2
 
 * wire loads
 XCW1 x1 vss cparasitic c=60f ; wire estimate, quad drains of Q1, Q3 and Q4 to the X pin

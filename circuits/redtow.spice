@@ -8,42 +8,42 @@ Xservo vref ibservo t0 t1 t2 t3 va va vb vdd vss servo ; vo tied to va closes th
 * first integrator, V1 at bpp and bpn
 Xcore1 inp inn outp outn x11 x12 z1p z1n bpp bpn vcm va vb ibdcvc1 vdd vss core1 ; drawn core, DCVC1 with Q1 and Q3
 Xq4 bpp bpn x11 x12 va vb vss quad4 ; G4 = 1.5 G by six units against four, damping by the pair's own sign
-XC1p1 z1p vss cap_cmim w=110u l=110u ; eight 18.2 pF units give C-hat = 150 pF less CpZ
-XC1p2 z1p vss cap_cmim w=110u l=110u ; z1p unit
-XC1p3 z1p vss cap_cmim w=110u l=110u ; z1p unit
-XC1p4 z1p vss cap_cmim w=110u l=110u ; z1p unit
-XC1p5 z1p vss cap_cmim w=110u l=110u ; z1p unit
-XC1p6 z1p vss cap_cmim w=110u l=110u ; z1p unit
-XC1p7 z1p vss cap_cmim w=110u l=110u ; z1p unit
-XC1p8 z1p vss cap_cmim w=110u l=110u ; z1p unit
-XC1n1 z1n vss cap_cmim w=110u l=110u ; as z1p
-XC1n2 z1n vss cap_cmim w=110u l=110u ; z1n unit
-XC1n3 z1n vss cap_cmim w=110u l=110u ; z1n unit
-XC1n4 z1n vss cap_cmim w=110u l=110u ; z1n unit
-XC1n5 z1n vss cap_cmim w=110u l=110u ; z1n unit
-XC1n6 z1n vss cap_cmim w=110u l=110u ; z1n unit
-XC1n7 z1n vss cap_cmim w=110u l=110u ; z1n unit
-XC1n8 z1n vss cap_cmim w=110u l=110u ; z1n unit
+XC1p1 z1p vss cap_cmim w=107u l=107u ; eight 17.2 pF units give C-hat = 150 pF less the DCVC's 12 pF of CpZ
+XC1p2 z1p vss cap_cmim w=107u l=107u ; z1p unit
+XC1p3 z1p vss cap_cmim w=107u l=107u ; z1p unit
+XC1p4 z1p vss cap_cmim w=107u l=107u ; z1p unit
+XC1p5 z1p vss cap_cmim w=107u l=107u ; z1p unit
+XC1p6 z1p vss cap_cmim w=107u l=107u ; z1p unit
+XC1p7 z1p vss cap_cmim w=107u l=107u ; z1p unit
+XC1p8 z1p vss cap_cmim w=107u l=107u ; z1p unit
+XC1n1 z1n vss cap_cmim w=107u l=107u ; as z1p
+XC1n2 z1n vss cap_cmim w=107u l=107u ; z1n unit
+XC1n3 z1n vss cap_cmim w=107u l=107u ; z1n unit
+XC1n4 z1n vss cap_cmim w=107u l=107u ; z1n unit
+XC1n5 z1n vss cap_cmim w=107u l=107u ; z1n unit
+XC1n6 z1n vss cap_cmim w=107u l=107u ; z1n unit
+XC1n7 z1n vss cap_cmim w=107u l=107u ; z1n unit
+XC1n8 z1n vss cap_cmim w=107u l=107u ; z1n unit
 
 * second integrator, V2 at outp and outn
 Xq2 bpn bpp x21 x22 va vb vss quad ; G2 = G1, positive by the crossed pair
 Xdcvc2 x21 x22 z2p z2n outp outn vcm ibdcvc2 vdd vss dcvc ; default sizes, one quad of X load and 5 pF at each output
-XC2p1 z2p vss cap_cmim w=110u l=110u ; eight 18.2 pF units give C-hat = 150 pF less CpZ
-XC2p2 z2p vss cap_cmim w=110u l=110u ; z2p unit
-XC2p3 z2p vss cap_cmim w=110u l=110u ; z2p unit
-XC2p4 z2p vss cap_cmim w=110u l=110u ; z2p unit
-XC2p5 z2p vss cap_cmim w=110u l=110u ; z2p unit
-XC2p6 z2p vss cap_cmim w=110u l=110u ; z2p unit
-XC2p7 z2p vss cap_cmim w=110u l=110u ; z2p unit
-XC2p8 z2p vss cap_cmim w=110u l=110u ; z2p unit
-XC2n1 z2n vss cap_cmim w=110u l=110u ; as z2p
-XC2n2 z2n vss cap_cmim w=110u l=110u ; z2n unit
-XC2n3 z2n vss cap_cmim w=110u l=110u ; z2n unit
-XC2n4 z2n vss cap_cmim w=110u l=110u ; z2n unit
-XC2n5 z2n vss cap_cmim w=110u l=110u ; z2n unit
-XC2n6 z2n vss cap_cmim w=110u l=110u ; z2n unit
-XC2n7 z2n vss cap_cmim w=110u l=110u ; z2n unit
-XC2n8 z2n vss cap_cmim w=110u l=110u ; z2n unit
+XC2p1 z2p vss cap_cmim w=107u l=107u ; eight 17.2 pF units give C-hat = 150 pF less the DCVC's 12 pF of CpZ
+XC2p2 z2p vss cap_cmim w=107u l=107u ; z2p unit
+XC2p3 z2p vss cap_cmim w=107u l=107u ; z2p unit
+XC2p4 z2p vss cap_cmim w=107u l=107u ; z2p unit
+XC2p5 z2p vss cap_cmim w=107u l=107u ; z2p unit
+XC2p6 z2p vss cap_cmim w=107u l=107u ; z2p unit
+XC2p7 z2p vss cap_cmim w=107u l=107u ; z2p unit
+XC2p8 z2p vss cap_cmim w=107u l=107u ; z2p unit
+XC2n1 z2n vss cap_cmim w=107u l=107u ; as z2p
+XC2n2 z2n vss cap_cmim w=107u l=107u ; z2n unit
+XC2n3 z2n vss cap_cmim w=107u l=107u ; z2n unit
+XC2n4 z2n vss cap_cmim w=107u l=107u ; z2n unit
+XC2n5 z2n vss cap_cmim w=107u l=107u ; z2n unit
+XC2n6 z2n vss cap_cmim w=107u l=107u ; z2n unit
+XC2n7 z2n vss cap_cmim w=107u l=107u ; z2n unit
+XC2n8 z2n vss cap_cmim w=107u l=107u ; z2n unit
 
 * wire loads
 XCW1 x21 vss cparasitic c=30f ; wire estimate, Q2 drains to the X pin
