@@ -27,21 +27,21 @@ signoff:
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CONFIG = build/config/layout.toml
 
-# draw the blocks in Magic, add the resistor blocks to the test cell and render both
+# draw the quads and core1 in Magic, add the resistor blocks to core1's GDS and render it
 layout:
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/core1.tcl </dev/null
-	$(PYTHON_EXE) layout/extblock.py build/layout/layout_test.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/core1.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/quad.gds build/layout/quad.png 900
-	$(PYTHON_EXE) layout/picture.py build/layout/layout_test.gds build/layout/layout_test.png 900
+	$(PYTHON_EXE) layout/picture.py build/layout/core1.gds build/layout/core1.png 700
 
 # check the drawn blocks: KLayout DRC, then the Magic and netgen match
 lvs: layout $(LAYOUT_CONFIG) build/layout/core1_lvs.spice
 	signoff run $(LAYOUT_CONFIG) -j 1 -v --only drc,lvs
 
 # extract the drawn blocks to build/extracted
-pex: layout $(LAYOUT_CONFIG)
-	signoff extract $(LAYOUT_CONFIG) quad quad4
+pex: layout $(LAYOUT_CONFIG) build/layout/core1_lvs.spice
+	signoff extract $(LAYOUT_CONFIG) quad quad4 core1
 
 # core1 for LVS, without the wire estimates: cparasitic is an ideal capacitor that can't be drawn
 build/layout/core1_lvs.spice: circuits/core1.spice circuits/dcvc.spice circuits/quad.spice

@@ -4,25 +4,32 @@ import sys
 
 import klayout.db as db
 
-# Magic writes an rppd with no EXTBlock (111/0), which the kit's deck needs over the
-# body and the heads, so cover the pSD and SalBlock that touch each PolyRes body.
-POLYRES, PSD, SALBLOCK, EXTBLOCK = (128, 0), (14, 0), (28, 0), (111, 0)
+# Magic writes rppd and rhigh without the EXTBlock (111/0) that the kit's deck and Magic's
+# own GDS input need over the body and heads, and writes rhigh without its nSD (7/0).
+# Each resistor is its own generator cell, so mark it there by the cell's name.
+PSD, NSD, SALBLOCK, EXTBLOCK = (14, 0), (7, 0), (28, 0), (111, 0)
 
 source = sys.argv[1]
 target = sys.argv[2] if len(sys.argv) > 2 else source
 
 layout = db.Layout()
 layout.read(source)
-top = layout.top_cell()
 
 
-def flat(pair):
-    return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+def own(cell, pair):
+    return db.Region(cell.shapes(layout.layer(*pair))).merged()
 
 
-# Cover every resistor in the top cell
-bodies = flat(POLYRES)
-cover = (flat(PSD) + flat(SALBLOCK)).merged().interacting(bodies)
-top.shapes(layout.layer(*EXTBLOCK)).insert(cover)
-print(f"extblock: {source}: {bodies.count()} PolyRes bodies under {cover.count()} EXTBlock shapes")
+# Cover every resistor cell
+counts = {"rppd": 0, "rhigh": 0}
+for cell in layout.each_cell():
+    kind = cell.name.split("_")[0]
+    if kind not in counts:
+        continue
+    implant = own(cell, PSD)
+    cell.shapes(layout.layer(*EXTBLOCK)).insert((implant + own(cell, SALBLOCK)).merged())
+    if kind == "rhigh":
+        cell.shapes(layout.layer(*NSD)).insert(implant)
+    counts[kind] += 1
+print(f"extblock: {source}: {counts['rppd']} rppd and {counts['rhigh']} rhigh cells marked")
 layout.write(target)
