@@ -9,8 +9,8 @@
 .param pzp={(zset==1)+(zset==2)} pzn={(zset==1)+(zset==3)}
 .ic v(xdut.va)={pva*vdd} v(xdut.z1p)={pzp*vdd} v(xdut.z1n)={pzn*vdd} v(xdut.z2p)={pzp*vdd} v(xdut.z2n)={pzn*vdd}
 
-* Loosen reltol for these large-signal runs, because the clamped presets make the first microseconds stiff.
-.option reltol=1e-3
+* Shunt every node, because the railed presets left the bias pin floating for a step and the run stopped with a time step too small.
+.option reltol=1e-3 rshunt=1e12
 
 .control
 foreach a 0 1

@@ -9,8 +9,8 @@
 .param pzp={(zset==1)+(zset==2)} pzn={(zset==1)+(zset==3)}
 .ic v(xdut.va)={pva*vdd} v(xdut.z1p)={pzp*vdd} v(xdut.z1n)={pzn*vdd} v(xdut.z2p)={pzp*vdd} v(xdut.z2n)={pzn*vdd}
 
-* Loosen reltol for these large-signal runs, because the clamped presets make the first microseconds stiff.
-.option reltol=1e-3
+* Shunt every node and keep reltol at 1e-4, because railed presets with the supply up stopped with a time step too small at the bias pin.
+.option rshunt=1e12
 
 .control
 foreach a 0 1

@@ -166,16 +166,16 @@ XRC4 sc4 vss vss rhigh w=1u l=340u ; 0.5 V at 1 uA, so the injection noise is ne
 
 * Z common-mode injection
 * A high output common mode raises the current of XMC2 and sinks more from both Z nodes.
-XMJP zp c2 sjp vss sg13_hv_nmos w=2u l=2u ; 1 uA at rest out of Z+
-XRJP sjp vss vss rhigh w=1u l=340u ; as XRC4
-XMJN zn c2 sjn vss sg13_hv_nmos w=2u l=2u ; 1 uA at rest out of Z-
-XRJN sjn vss vss rhigh w=1u l=340u ; as XRC4
+XMJP zp c2 sjp vss sg13_hv_nmos w=6u l=2u ; three times the diode, 3 uA at rest out of Z+, so a Z pair at vss slews up within the start-up limit
+XRJP sjp vss vss rhigh w=1u l=113.3u ; a third of XRC4, the same 0.5 V drop
+XMJN zn c2 sjn vss sg13_hv_nmos w=6u l=2u ; as XMJP, out of Z-
+XRJN sjn vss vss rhigh w=1u l=113.3u ; as XRJP
 XMKD pk pk skd vdd sg13_hv_pmos w=2u l=2u ; diode of the standing sources
 XRKD vdd skd vss rhigh w=1u l=340u ; 0.5 V at 1 uA
 XMKS pk ib vss vss sg13_hv_nmos w=1u l=5u ; 1 uA
-XMKP zp pk skp vdd sg13_hv_pmos w=2u l=2u ; 1 uA at rest into Z+, balances XMJP
-XRKP vdd skp vss rhigh w=1u l=340u ; as XRKD
-XMKN zn pk skn vdd sg13_hv_pmos w=2u l=2u ; 1 uA at rest into Z-, balances XMJN
-XRKN vdd skn vss rhigh w=1u l=340u ; as XRKD
+XMKP zp pk skp vdd sg13_hv_pmos w=6u l=2u ; three times the diode, 3 uA at rest into Z+, balances XMJP
+XRKP vdd skp vss rhigh w=1u l=113.3u ; a third of XRKD, the same 0.5 V drop
+XMKN zn pk skn vdd sg13_hv_pmos w=6u l=2u ; as XMKP, into Z-
+XRKN vdd skn vss rhigh w=1u l=113.3u ; as XRKP
 
 .ends dcvc

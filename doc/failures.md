@@ -94,3 +94,30 @@ A control-language loop over 660 sweep points a direction made each va_sweep run
 
 ## Short fractional trim cell
 At 77 um the fixed fractional cell of the rescaled DAC gave 0.885 of nominal at code 0. At 85 um it gives 0.882, within the 0.88 to 1.20 range.
+
+## Balanced unity-gain amplifier overshot 41 to 44 %
+With the planned 4 pF at each Z node the unity-gain quad amplifier overshot 41 to 44 %. The X follower loop gives alpha a second-order response (Zx of 490 ohm at 1 MHz and 1.6 kohm at 3.5 MHz), so alpha lagged 44 degrees at the 3.75 MHz crossover. Folded followers, no shunt degeneration and 40 uA followers still left 19 to 27 %. Each Z node now carries about 12 pF inside the cell, which C-hat absorbs, and the followers run at 35 uA, which gives at most 2.1 % overshoot.
+
+## Sum-sensing rescue killed the railed gain
+A rescue that regulated the sum of both X shunt currents held the surviving shunt constant when a Z pair sat split at the rails, so alpha fell to 7e-5 and nothing pulled the pair back. Each shunt now has its own threshold node, and either node drives equal rescue current into both X nodes.
+
+## Z loop margin read 197 degrees
+With the Z nodes held by sources, the opposite drive also closed the differential loop through the feedback quad and X, so the measured differential admittance was not the passive node's. The loop-gain instances now take their output quads to held nodes.
+
+## DCVC bench took 137 s at ss
+Every operating point of the four-DCVC bench went through gmin stepping, about 20 s each, three times. noopiter with itl1 = 30, a 2 us step run at reltol 1e-3, fewer AC runs and DC values taken from the transient's first point bring each DCVC bench under 45 s.
+
+## DCVC supply over budget at 35 uA followers
+Raising the X followers to 35 uA put DCVC1 over its 330 uA share. Halving the buffer level shifts and the cascode bias diodes and quartering the common-mode sense copies brought it back to 304 to 330 uA.
+
+## Low-voltage followers were noisier
+An lv PMOS follower gave 124 nV/rtHz at 100 Hz against 74 nV/rtHz for the hv one in the same cell, so the hv devices stay. The X1 - X2 noise is follower flicker, 64 to 94 nV/rtHz at 100 Hz and 8 to 13 nV/rtHz at 100 kHz. Meeting 10 nV/rtHz at 100 Hz would need about 90,000 um2 a follower.
+
+## Bench node clash
+The railed-case instance of the DCVC benches first used the node names of the Va stand-in's held nodes, which shorted its X nodes to vcm and made the buffer figures asymmetric. The nodes are renamed.
+
+## Z pair at vss slew-limited the start-up
+In the first whole-filter start-up runs, all four Z nodes preset at vss took 210 us (tt) and 226 us (ss) to reach vcm, because the Z common-mode loop could source only its 1 uA standing current into 154 pF. The standing sources and the injection sinks now carry 3 uA at the same 0.5 V of degeneration, which triples the slew in both directions.
+
+## Time step too small in the start-up runs
+Several railed-preset runs at ss and ff stopped with a time step too small at the bias pin, which a current source feeds. The same runs completed with reltol 1e-4, with a smaller maximum step, or with rshunt = 1e12, and the start-up decks now set rshunt.
