@@ -10,8 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim:
 	@tclsh tools/bench.tcl sim --corner $(CORNER) $(if $(TRIM),--trim $(TRIM))
 
-# measurement helpers, then every sign-off configuration
-test: unit signoff
+# measurement helpers, then every sign-off configuration; core1's needs its drawn GDS
+test: unit layout build/layout/core1_lvs.spice signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -772,7 +772,7 @@ proc draw_core1 {} {
     set quad_top $::quad_top(quad)
     set band [expr {2 * ($ring_gap + $ring_width)}]
     set y 0
-    foreach {instance nets} $::quads {
+    foreach instance {Xq3 Xq1} {
         box values 0 $y 0 $y
         getcell quad child 0 0 parent 0 $y
         dict set offsets $instance $y
