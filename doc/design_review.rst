@@ -164,3 +164,26 @@ The quad cancels only what does not depend on its gate, and mobility reduction c
      - blocks offset
      - The loop is broken at Va and Va is swept from 0 to vdd in every mismatch sample at every corner, and every crossing but one is removed. Offset and noise take their operating point from a power-up transient or stop when the servo is out of regulation.
      - Own row va_crossings over 30 samples at every corner, and the offset row over 30 samples.
+
+Status of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 80
+
+   * - #
+     - Status
+     - What was run
+   * - T1
+     - open, listed
+     - The X1 - X2 noise is follower flicker: 64 to 94 nV/rtHz at 100 Hz and 8 to 13 nV/rtHz at 100 kHz (benches dcvc1 and dcvc2), against 10 nV/rtHz from 100 Hz. The whole filter still meets the noise row at every corner, 118.2 uV at ff in the run of commit 20f4ce8, because the quads give only 35 to 50 uV with 150 pF.
+   * - T2
+     - fixed, changed
+     - 4 pF at Z left the unity-gain amplifier at 41 to 44 % overshoot, because alpha has a second-order response from the X follower loop. Each Z node carries about 12 pF inside the cell, taken out of C-hat, and the overshoot is at most 2.1 % at every corner (row dcvc_overshoot). The Z common-mode loop has 76 to 90 degrees of margin (row zcm_pm).
+   * - T3
+     - fixed
+     - Each X shunt has a threshold node that drives equal rescue current into both X nodes when the shunt starves, off at rest. The Z common-mode injection carries 3 uA so that a Z pair at vss slews up in time. Rows startup and startup_live preset Va and all four Z nodes at either rail, with each pair split both ways, and settle within 91 us at every corner.
+   * - T4
+     - fixed
+     - The servo alone crosses Va exactly once in every one of 30 samples at every corner (row va_crossings), so no clamp was added. The recorded first-cut state could not be reached again by DC, and a transient started from it regulated within 35 us. The ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart.

@@ -121,3 +121,18 @@ In the first whole-filter start-up runs, all four Z nodes preset at vss took 210
 
 ## Time step too small in the start-up runs
 Several railed-preset runs at ss and ff stopped with a time step too small at the bias pin, which a current source feeds. The same runs completed with reltol 1e-4, with a smaller maximum step, or with rshunt = 1e12, and the start-up decks now set rshunt.
+
+## Magic's bent rppd was broken
+With any finger count, the last contact head of Magic's serpentine rppd sat 0.13 um off the resistor body, so Magic extracted a one-ended device. Resistors are now straight segments of at most 50 um from the same generator, joined in metal2, and sign-off adds up a string of equal-width segments, so the schematic keeps its single l.
+
+## Generator limits and missing layers
+The cap_cmim generator silently cut each side to 30 um until its size limits were lifted, and the kit allows at most 5625 um2 in one MIM, so the 12 pF Z capacitors are drawn in two parts that LVS merges. Magic writes rppd without EXTBlock and rhigh without nSD or EXTBlock, so DRC passed while LVS found no resistor. layout/extblock.py marks each resistor generator cell by name, which also keeps EXTBlock off a neighbouring PMOS.
+
+## Layout rule misses in the first core1
+Gate straps at l = 0.5 um came within 0.21 um of the contact metal (M2.b), via2 cuts wider than their 0.28 um straps broke V2.c1 in 2,248 places, and wide PMOS fingers left p+ more than 20 um from an n-well tie (LU.a). The straps now start inside the generator's pad, each via is no wider than its strap, and PMOS with fingers over 19 um get a second tie strip.
+
+## Stale drawing after a merge
+After a change to the Z common-mode devices, LVS compared the new schematic with an old GDS and reported XMJP at W = 2 against W = 6. The layout script reads the DCVC's sizes from circuits/dcvc.spice, and make test draws the layout before sign-off.
+
+## Magic scripts failed silently
+Magic in batch exits with 0 after a Tcl error, and a cell drawn again over an old .mag kept the old paint. The script wraps its body in catch and exits with 1, and deletes each cell's .mag before it draws it.

@@ -1,0 +1,30 @@
+# Corner crossings
+
+The sign-off corners pair slow silicon with cold and fast silicon with cold at the high supply. The specification's ranges also allow fast silicon hot at the low supply and passives that move against the transistors. Each block's shortest bench was run once at those crossings, outside CI, from the configuration benches/crossings.toml, which adds three corners to the filter's own:
+
+```
+signoff sim benches/crossings.toml dcvc servo ac --corner ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2 --out build/crossings
+```
+
+Slow and cold at 3.0 V (ss, -40 C, wcs passives) is the sign-off corner ss and runs in CI.
+
+| corner | process | vdd | temp | passives |
+|---|---|---|---|---|
+| ff_hot_low | ff | 3.0 V | 105 C | bcs |
+| ss_bcs | ss | 3.0 V | -40 C | bcs |
+| ff_wcs | ff | 3.6 V | -40 C | wcs |
+
+Figures of that run (commit 20f4ce8, schematic transistors), 4 min 23 s on two cores:
+
+| figure | ff_hot_low | ss_bcs | ff_wcs | limit |
+|---|---|---|---|---|
+| f0 with the code chosen at 27 C (code) | 99.03 kHz (3) | 100.20 kHz (3) | 100.56 kHz (13) | 95 to 105 kHz |
+| h_f0 | -3.009 dB | -3.057 dB | -2.959 dB | -3.6 to -2.4 dB |
+| attenuation at 1 MHz | 39.83 dB | 39.57 dB | 39.57 dB | at least 35 dB |
+| servo k, Va, Vb | 3.08, 2.458 V, 2.880 V | 4.21, 2.646 V, 2.880 V | 6.01, 2.682 V, 2.880 V | |
+| servo phase margin | 84.7 deg | 82.3 deg | 84.8 deg | at least 45 deg |
+| servo settling from either rail | 43.1 us | 38.7 us | 50.9 us | |
+| DCVC overshoot, DCVC1 and DCVC2 | 1.91 %, 1.33 % | 0.72 %, 0.20 % | 1.06 %, 0.27 % | at most 10 % |
+| Z common-mode loop margin | 83.9 deg | 79.5 deg | 76.5 deg | at least 45 deg |
+
+Every block works at every crossing and every row that these benches feed is met, so no crossing is kept as a row of its own. The start-up, THD and noise benches were not run at the crossings.
