@@ -79,4 +79,14 @@ Run the tests and the sign-off, as CI does:
 make test
 ```
 
-This runs the tcltest suite of the measurement helpers, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+This runs the tcltest suite of the measurement helpers, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI also needs Magic, Netgen, KLayout and a `$PYTHON_EXE` with the klayout module.
+
+Draw, check and extract the core (DCVC1 with the quads Q1 and Q3), which signoff/core1.toml signs off alone:
+
+```
+make layout
+make lvs
+make pex
+```
+
+The layout is drawn by layout/core1.tcl from the kit's Magic device generators, and build/ receives every generated file. The corner crossings outside CI are in doc/crossings.md, and the design review with its status in doc/design_review.rst.
