@@ -33,7 +33,7 @@ if {$first < 0 || $last < $first} {
     puts stderr "results: README.md has no results markers"
     exit 1
 }
-set block "$start\nFigures from `signoff run signoff/redtow.toml` on [lindex $argv 0], schematic transistors (no layout is extracted yet).\n\n$rows\n"
+set block "$start\nFigures from `signoff run signoff/redtow.toml` on [lindex $argv 0], schematic transistors. core1 is drawn and passes signoff/core1.toml on its own, but this configuration still simulates its schematic.\n\n$rows\n"
 set text [string replace $text $first [expr {$last - 1}] $block]
 set fh [open $readme w]
 puts -nonewline $fh $text
