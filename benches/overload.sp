@@ -6,6 +6,9 @@
 * 400 mVpp tone, 1.2 Vpp until a peak at 225 us, so the release is a 0.4 V step
 .param vpk=0.1 tburst=225u
 
+* Shunt every node, because the burst release at ff stopped with a time step too small at the input.
+.option rshunt=1e12
+
 .control
 alterparam burst=0
 reset
