@@ -177,13 +177,13 @@ Status of revision 3
      - What was run
    * - T1
      - open, listed
-     - The X1 - X2 noise is follower flicker: 64 to 94 nV/rtHz at 100 Hz and 8 to 13 nV/rtHz at 100 kHz (benches dcvc1 and dcvc2), against 10 nV/rtHz from 100 Hz. The whole filter still meets the noise row at every corner, 118.2 uV at ff in the run of commit 20f4ce8, because the quads give only 35 to 50 uV with 150 pF.
+     - The X1 - X2 noise is follower flicker: 64 to 94 nV/rtHz at 100 Hz and 8 to 13 nV/rtHz at 100 kHz (signoff sim of the benches dcvc1 and dcvc2 at each corner on commit cd4320e), against 10 nV/rtHz from 100 Hz. The whole filter still meets the noise row at every corner, 118.2 uV at ff in the run of commit 20f4ce8, because the quads give only 35 to 50 uV with 150 pF.
    * - T2
      - fixed, changed
-     - 4 pF at Z left the unity-gain amplifier at 41 to 44 % overshoot, because alpha has a second-order response from the X follower loop. Each Z node carries about 12 pF inside the cell, taken out of C-hat, and the overshoot is at most 2.1 % at every corner (row dcvc_overshoot). The Z common-mode loop has 76 to 90 degrees of margin (row zcm_pm).
+     - 4 pF at Z left the unity-gain amplifier at 41 to 44 % overshoot, because alpha has a second-order response from the X follower loop. Each Z node carries about 12 pF inside the cell, taken out of C-hat, and the overshoot is at most 2.14 % at every corner (row dcvc_overshoot). The Z common-mode loop has 77.3 to 83.1 degrees of margin (row zcm_pm). Both figures come from the run of commit 20f4ce8.
    * - T3
      - fixed
-     - Each X shunt has a threshold node that drives equal rescue current into both X nodes when the shunt starves, off at rest. The Z common-mode injection carries 3 uA so that a Z pair at vss slews up in time. Rows startup and startup_live preset Va and all four Z nodes at either rail, with each pair split both ways, and settle within 91 us at every corner.
+     - Each X shunt has a threshold node that drives equal rescue current into both X nodes when the shunt starves, off at rest. The Z common-mode injection carries 3 uA so that a Z pair at vss slews up in time. Rows startup and startup_live preset Va and all four Z nodes at either rail, with each pair split both ways, and settle within 91.1 us at every corner in the run of commit 20f4ce8.
    * - T4
      - fixed
-     - The servo alone crosses Va exactly once in every one of 30 samples at every corner (row va_crossings), so no clamp was added. The recorded first-cut state could not be reached again by DC, and a transient started from it regulated within 35 us. The ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart.
+     - The servo alone crosses Va exactly once in every one of 30 samples at every corner (row va_crossings, run of commit 20f4ce8), so no clamp was added. The recorded first-cut state could not be reached again by DC, and a transient started from it regulated within 35 us. The ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart.
