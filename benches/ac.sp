@@ -2,6 +2,10 @@
 .include cells.inc
 .include fixture.inc
 .include nodeset.inc
+
+* KLU and a shunt at every node, as in the trim search
+.options klu rshunt=1e12
+
 .control
 op
 * stop out of regulation

@@ -17,10 +17,11 @@ Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 
 * differential input, 100 ohm a leg, with an overload burst of burst volts a leg until tburst
+* The burst ends in a 100 ns ramp, because a step edge stopped the extracted core at ff with a time step too small.
 Vinp sp spb dc {vcm} ac 0.5 sin({vcm} {vpk} {fin})
 Vinn sn snb dc {vcm} ac 0.5 180 sin({vcm} {-vpk} {fin})
-Bburstp spb 0 v = {burst}*sin(6.283185307*{fin}*time)*(time < {tburst})
-Bburstn snb 0 v = -{burst}*sin(6.283185307*{fin}*time)*(time < {tburst})
+Bburstp spb 0 v = {burst}*sin(6.283185307*{fin}*time)*min(1, max(0, ({tburst}+100n-time)/100n))
+Bburstn snb 0 v = -{burst}*sin(6.283185307*{fin}*time)*min(1, max(0, ({tburst}+100n-time)/100n))
 Rinp sp inp 100
 Rinn sn inn 100
 

@@ -2,6 +2,10 @@
 .include cells.inc
 .include fixture.inc
 .include nodeset.inc
+
+* Sparse, because KLU breaks .noise, with a shunt at every node to keep its fill-in down
+.options rshunt=1e12
+
 .control
 op
 * stop out of regulation

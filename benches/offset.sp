@@ -3,6 +3,9 @@
 .include fixture.inc
 .include nodeset.inc
 
+* KLU, because Sparse runs the extracted core's coupling capacitors five times slower
+.options klu rshunt=1e12
+
 * power up from zero
 .param start=0 refstart=0 tramp=10u
 

@@ -8,6 +8,8 @@
 
 * Shunt every node, because the burst release at ff stopped with a time step too small at the input.
 .option rshunt=1e12
+* KLU, because Sparse runs the extracted core's coupling capacitors five times slower
+.options klu
 
 .control
 alterparam burst=0

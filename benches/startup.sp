@@ -11,6 +11,8 @@
 
 * Shunt every node, because the railed presets left the bias pin floating for a step and the run stopped with a time step too small.
 .option reltol=1e-3 rshunt=1e12
+* KLU, because Sparse runs the extracted core's coupling capacitors five times slower
+.options klu
 
 .control
 foreach a 0 1

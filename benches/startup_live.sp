@@ -11,6 +11,8 @@
 
 * Shunt every node and keep reltol at 1e-4, because railed presets with the supply up stopped with a time step too small at the bias pin.
 .option rshunt=1e12
+* KLU, because Sparse runs the extracted core's coupling capacitors five times slower
+.options klu
 
 .control
 foreach a 0 1

@@ -2,6 +2,9 @@
 .include cells.inc
 .include fixture.inc
 
+* KLU, because Sparse runs the extracted core's coupling capacitors five times slower
+.options klu rshunt=1e12
+
 * supply ramp from zero, vref from 3 ms on
 .param start=0 refstart=0 tramp=10u tref=3m
 

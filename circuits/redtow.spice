@@ -8,7 +8,7 @@ Xservo vref ibservo t0 t1 t2 t3 va va vb vdd vss servo ; vo tied to va closes th
 * first integrator, V1 at bpp and bpn
 Xcore1 inp inn outp outn x11 x12 z1p z1n bpp bpn vcm va vb ibdcvc1 vdd vss core1 ; drawn core, DCVC1 with Q1 and Q3
 Xq4 bpp bpn x11 x12 va vb vss quad4 ; G4 = 1.5 G by six units against four, damping by the pair's own sign
-XC1p1 z1p vss cap_cmim w=107u l=107u ; eight 17.2 pF units give C-hat = 150 pF less the DCVC's 12 pF of CpZ
+XC1p1 z1p vss cap_cmim w=107u l=107u ; eight 17.2 pF units give C-hat = 150 pF less CpZ, 12.25 pF in the DCVC and 0.2 pF of drawn wiring
 XC1p2 z1p vss cap_cmim w=107u l=107u ; z1p unit
 XC1p3 z1p vss cap_cmim w=107u l=107u ; z1p unit
 XC1p4 z1p vss cap_cmim w=107u l=107u ; z1p unit

@@ -142,7 +142,7 @@ proc bench::need {values name tag} {
 proc bench::probe {options code} {
     variable probes
     incr probes
-    set values [simulate $options ac {".temp 27" ".param vdd=3.3"} $code search$code]
+    set values [simulate $options probe {".temp 27" ".param vdd=3.3"} $code search$code]
     set f0 [need $values f0 "search at code $code"]
     puts "search: code $code gives f0 [format %.3f [expr {$f0 / 1e3}]] kHz"
     return [expr {$f0 / 1e3}]

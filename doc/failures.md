@@ -136,3 +136,9 @@ After a change to the Z common-mode devices, LVS compared the new schematic with
 
 ## Magic scripts failed silently
 Magic in batch exits with 0 after a Tcl error, and a cell drawn again over an old .mag kept the old paint. The script wraps its body in catch and exits with 1, and deletes each cell's .mag before it draws it.
+
+## Extracted core ran five to ten times slower
+With the extracted core1 in the filter, a cold operating point took 56 s against 5 s on the schematic, and the ac search ran past its 4-minute limit at ff. Magic's coupling capacitors raised Sparse's fill-in from 2,516 to 54,791 entries, so every Newton step cost about 80 times more. The filter decks now set KLU, except the noise deck, because KLU breaks .noise. Every filter deck shunts each node with rshunt = 1e12, which alone cut Sparse's fill-in to 7,274. The trim search sweeps only 30 to 300 kHz and leaves the servo check to the measurement at the chosen code. Nodesets taken from a solved operating point did not help, because Newton still fell back to gmin stepping one trim code away, and KLU rejects a nodeset on a node that only resistors reach.
+
+## Overload burst edge
+The overload deck ended its burst with an ideal step. On the extracted core at ff the run then stopped with a time step too small at the bias pin, with KLU and with Sparse. The burst now ends in a 100 ns ramp at the same peak.
