@@ -52,7 +52,11 @@ $(LAYOUT_CONFIG): layout/layout.toml.in
 	@mkdir -p build/config
 	cp layout/layout.toml.in $@
 
-model trim-map datasheet:
+# compile the Verilog-A DCVC, characterise both DCVCs and compare the biquad on it with the transistors
+model:
+	tclsh tools/model.tcl --corner $(CORNER)
+
+trim-map datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -27,7 +27,10 @@ cva va 0 1n
 * DCVC2 with Q2 on X and Q1 on the outputs
 ib1 vdd ib1 10u
 vdd1 vdd vd1 0
-XD x1 x2 zp zn op on vcm ib1 vd1 0 dcvc
+XD xd1 xd2 zp zn op on vcm ib1 vd1 0 dcvc
+* ammeters at the X pins, because the quads at X take a few percent of the injected current
+vix1 x1 xd1 0
+vix2 x2 xd2 0
 XDQ2 vcm vcm x1 x2 va vb 0 quad
 XDQ1 op on hold hold va vb 0 quad
 cop op 0 5p
@@ -96,17 +99,18 @@ print idd_ua railed_idd_ua railed_x1_mv railed_x2_mv railed_iz_ua
 
 * differential current into X
 ac dec 10 10 1g
-let gain = i(vzp)/2
+let idiff = i(vix1) - i(vix2)
+let gain = i(vzp)/idiff
 let alpha_p = real(gain[0])
-let alpha_n = -real(i(vzn)[0])/2
+let alpha_n = -real(i(vzn)[0]/idiff[0])
 let railed_alpha = real(i(vrzp)[0])/2
 let size = mag(gain)
 let edge = size[0]/sqrt(2)
 unlet pole
 meas ac pole when size=$&edge fall=1
 let p_i_mhz = pole/1e6
-let zx_ohm = real(v(x1)[0] - v(x2)[0])/2
-let zx_1meg_ohm = mag(v(x1)[50] - v(x2)[50])/2
+let zx_ohm = real((v(x1)[0] - v(x2)[0])/idiff[0])
+let zx_1meg_ohm = mag((v(x1)[50] - v(x2)[50])/idiff[50])
 print alpha_p alpha_n p_i_mhz railed_alpha zx_ohm zx_1meg_ohm
 
 * noise of X1 - X2 with the quad loads attached

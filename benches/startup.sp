@@ -9,8 +9,8 @@
 .param pzp={(zset==1)+(zset==2)} pzn={(zset==1)+(zset==3)}
 .ic v(xdut.va)={pva*vdd} v(xdut.z1p)={pzp*vdd} v(xdut.z1n)={pzn*vdd} v(xdut.z2p)={pzp*vdd} v(xdut.z2n)={pzn*vdd}
 
-* Shunt every node, because the railed presets left the bias pin floating for a step and the run stopped with a time step too small.
-.option reltol=1e-3 rshunt=1e12
+* Shunt every node and keep reltol at 1e-4, because the railed presets left the bias pin floating for a step and the run stopped with a time step too small.
+.option rshunt=1e12
 * KLU, because Sparse runs the extracted core's coupling capacitors five times slower
 .options klu
 

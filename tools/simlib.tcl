@@ -128,4 +128,73 @@ proc simlib::values {text} {
     return $found
 }
 
+# Turn an ASCII raw file of one operating point into .nodeset lines for the nodes that match a pattern
+# Device-internal nodes (names with #) and branch currents are left out, because a nodeset can't reach them.
+proc simlib::hints {path patterns} {
+    if {![file readable $path]} {
+        error "operating point $path is missing"
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set count ""
+    set names {}
+    set values {}
+    set section head
+    foreach line $lines {
+        switch -- $section {
+            head {
+                if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} {
+                    continue
+                }
+                if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points] && $points != 1} {
+                    error "$path holds $points points, not one operating point"
+                }
+                if {[string trim $line] eq "Variables:"} {
+                    set section names
+                }
+            }
+            names {
+                if {[string trim $line] eq "Values:"} {
+                    set section values
+                    continue
+                }
+                if {[llength $line] != 3} {
+                    error "$path has a garbled variable line '$line'"
+                }
+                lappend names [lindex $line 1] [lindex $line 2]
+            }
+            values {
+                lappend values {*}$line
+            }
+        }
+    }
+    if {$count eq "" || $section ne "values"} {
+        error "$path is not an ASCII raw file"
+    }
+    set values [lrange $values 1 end]
+    if {[llength $names] != 2 * $count || [llength $values] != $count} {
+        error "$path lists [expr {[llength $names] / 2}] names and [llength $values] values for $count variables"
+    }
+    set found {}
+    foreach {name type} $names value $values {
+        if {![string is double -strict $value]} {
+            error "$path has a garbled value '$value' for $name"
+        }
+        if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node] || [string match *#* $node]} {
+            continue
+        }
+        foreach pattern $patterns {
+            if {[string match $pattern $node]} {
+                lappend found ".nodeset $name=$value"
+                break
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "$path holds no node voltage that matches $patterns"
+    }
+    return $found
+}
+
 package provide simlib 1.0
