@@ -142,3 +142,12 @@ With the extracted core1 in the filter, a cold operating point took 56 s against
 
 ## Overload burst edge
 The overload deck ended its burst with an ideal step. On the extracted core at ff the run then stopped with a time step too small at the bias pin, with KLU and with Sparse. The burst now ends in a 100 ns ramp at the same peak.
+
+## Start-up at ss stopped on the extracted core
+With KLU and reltol 1e-3, two of the eight railed-preset runs of the start-up deck at ss stopped with a time step too small at the bias pin. The deck now keeps reltol at 1e-4, as the live start-up deck does, and every run completes at every corner. A run takes 2.5 to 3.6 minutes at one corner under load.
+
+## Model missed by 0.55 dB at ss
+The first model took alpha and Zx from the X node of the characterisation benches, where the quads take a few percent of the injected current. The model filter, whose quads draw the same share again, came out about 2 % low in f0, 0.36 to 0.55 dB off the transistors near 300 kHz. The DCVC benches now measure the current at the X pins through 0 V sources, which gives alpha of 0.98 to 0.99, and the model is within 0.18 to 0.20 dB at tt and ss.
+
+## Model filter out of regulation at its operating point
+The model filter's .op landed with Va near 1.2 V and the servo out of regulation at ss and ff, while the same servo with transistor DCVCs converged. Gmin and source stepping both failed there. Writing the X and output ports of the Verilog-A model as conductances instead of voltage sources, seeding the servo's nodes from the transistor run, and leaving out rshunt made the operating point converge at every corner.
