@@ -4,7 +4,7 @@ CORNER ?= tt
 TRIM ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout lvs pex model trim-map datasheet clean
+.PHONY: sim test unit signoff layout lvs pex model trim-map datasheet plots clean
 
 # whole filter on transistors: AC, .noise and the 10 kHz transient
 sim:
@@ -52,7 +52,11 @@ $(LAYOUT_CONFIG): layout/layout.toml.in
 	@mkdir -p build/config
 	cp layout/layout.toml.in $@
 
-model trim-map datasheet:
+# the datasheet plots from every corner's ac, noise and thd runs on the schematic, four corners at a time
+plots:
+	tclsh tools/plots.tcl
+
+model trim-map:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

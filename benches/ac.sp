@@ -24,4 +24,7 @@ meas ac dc_gain_db find hdb at=100
 meas ac f0 when ph=-1.5707963 cross=1
 meas ac hf0 find hdb when ph=-1.5707963 cross=1
 meas ac h1meg find hdb at=1meg
+
+* write |H| in dB for the datasheet plots
+wrdata response.dat hdb
 .endc
