@@ -52,6 +52,18 @@ $(LAYOUT_CONFIG): layout/layout.toml.in
 	@mkdir -p build/config
 	cp layout/layout.toml.in $@
 
+SIGNOFF_RUN = build/signoff/redtow
+
+# doc/datasheet.md from the last sign-off run and the committed plots
+datasheet: $(SIGNOFF_RUN)/report.json
+	tclsh tools/datasheet.tcl --run $(SIGNOFF_RUN)
+
+# A clone has no run yet, so the first datasheet waits about 30 minutes for one.
+# A run that ends in SIGNOFF FAIL still writes its report, and the datasheet says so.
+$(SIGNOFF_RUN)/report.json:
+	$(MAKE) layout build/layout/core1_lvs.spice
+	signoff run signoff/redtow.toml || test -f $@
+
 # the datasheet plots from every corner's ac, noise and thd runs on the schematic, four corners at a time
 plots:
 	tclsh tools/plots.tcl

@@ -178,7 +178,8 @@ proc plots::draw {corners} {
     foreach corner $corners {
         set data [table [file join $folder response_$corner.dat] \
             [response [file join $runs $corner response.dat]]]
-        lappend lines "\"$data\" with lines lw 2 lc rgb \"[dict get $colors $corner]\" title \"$corner\""
+        set code [dict get [record $corner] code]
+        lappend lines "\"$data\" with lines lw 2 lc rgb \"[dict get $colors $corner]\" title \"$corner, code $code\" noenhanced"
     }
     gnuplot response "$style
 set output \"[file join $doc response.png]\"
@@ -197,7 +198,7 @@ plot [join $lines {, }]"
         set path [file join $runs $corner noise.dat]
         set rms [noise::integrate $path 100 500e3]
         set data [table [file join $folder noise_$corner.dat] [noise::load $path] 1e9]
-        lappend lines "\"$data\" with lines lw 2 lc rgb \"[dict get $colors $corner]\" title \"$corner, [format %.1f $rms] uV rms\""
+        lappend lines "\"$data\" with lines lw 2 lc rgb \"[dict get $colors $corner]\" title \"$corner, [format %.1f $rms] uV rms\" noenhanced"
     }
     gnuplot noise "$style
 set output \"[file join $doc noise.png]\"
@@ -214,7 +215,9 @@ plot [join $lines {, }]"
     set signal [lindex [dict get $result signals] 0]
     set points [list 10e3 0.0]
     dict for {order level} [dict get $signal hd_dbc] {
-        lappend points [expr {$order * 10e3}] [expr {max($level, -140.0)}]
+        if {$level > -140} {
+            lappend points [expr {$order * 10e3}] $level
+        }
     }
     set data [table [file join $folder thd_tt.dat] $points]
     gnuplot thd_spectrum "$style
@@ -225,11 +228,10 @@ set xtics 10e3
 set format x \"%.0s%c\"
 set xlabel \"frequency (Hz)\"
 set ylabel \"level relative to the tone (dBc)\"
-set title \"Output harmonics of the 10 kHz tone of 400 mVpp at tt, THD [format %.1f [dict get $result thd_dbc]] dBc\"
-set style fill solid
-set boxwidth 2e3
-plot \"$data\" using 1:2 with boxes lc rgb \"[dict get $colors tt]\" notitle, \\
-     \"$data\" using 1:2:(sprintf(\"%.1f\", \$2)) with labels offset 0,1 notitle"
+set title \"Output harmonics of the 10 kHz tone of 400 mVpp at tt, THD [format %.1f [dict get $result thd_dbc]] dBc, none drawn under -140 dBc\"
+unset key
+plot \"$data\" using 1:(-140):(0):(\$2 + 140) with vectors nohead lw 8 lc rgb \"[dict get $colors tt]\", \\
+     \"$data\" using 1:2:(sprintf(\"%.1f\", \$2)) with labels offset 0,1"
 }
 
 # Record how the plots were made

@@ -1,0 +1,4 @@
+* The cells of bench thd
+* quad
+.subckt quad a b
+.ends quad

@@ -1,0 +1,295 @@
+# Datasheet generator tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases datasheet]
+set scratch [file join $root build tcl datasheet]
+source [file join $root tools datasheet.tcl]
+
+set tclsh [info nameofexecutable]
+set script [file join $root tools datasheet.tcl]
+
+# Copy the case run into a fresh scratch folder
+proc scratchRun {} {
+    global cases scratch
+    file delete -force $scratch
+    file mkdir $scratch
+    file copy [file join $cases redtow] [file join $scratch redtow]
+    file copy [file join $cases doc] [file join $scratch doc]
+    return [file join $scratch redtow]
+}
+
+# Replace one line of a scratch file
+proc rewrite {path pattern replacement} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set count [regsub -line $pattern $text $replacement text]
+    if {$count != 1} {
+        error "pattern '$pattern' matched $count lines of $path"
+    }
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# Generate from a run folder with the case configuration
+proc generate {run {doc ""}} {
+    global root cases scratch
+    if {$doc eq ""} {
+        set doc [file join $cases doc]
+    }
+    datasheet::generate [dict create run $run doc $doc base $root \
+        configuration [file join $cases redtow.toml] \
+        readmeFile [file join $root README.md] \
+        template [file join $root doc datasheet.md.in]]
+}
+
+# Rows of the case run
+proc caseRows {} {
+    global root cases
+    set run [file join $cases redtow]
+    set config [datasheet::configuration [file join $cases redtow.toml] $root]
+    datasheet::rows [datasheet::table [file join $run spec table.md]] [dict get $config specs] \
+        [datasheet::values [file join $run spec values.csv]] [datasheet::netlists $run] \
+        [datasheet::report [file join $run report.json]]
+}
+
+proc row {name} {
+    foreach row [caseRows] {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    error "no row $name"
+}
+
+proc pick {row args} {
+    lmap key $args {dict get $row $key}
+}
+
+# Run the command-line entry
+proc command {args} {
+    global tclsh script
+    set status [catch {exec $tclsh $script {*}$args 2>@1} output]
+    list $status $output
+}
+
+test datasheet-1.1 {table rows in their order} -body {
+    lmap row [datasheet::table [file join $cases redtow spec table.md]] {dict get $row unit}
+} -result {kHz dB dBc mV uV dB}
+
+test datasheet-1.2 {escaped bars stay in a cell} -body {
+    dict get [lindex [datasheet::table [file join $cases redtow spec table.md]] 1] row
+} -result {\|H\| at the measured f0 relative to the DC gain}
+
+test datasheet-1.3 {configuration with its include} -body {
+    set config [datasheet::configuration [file join $cases redtow.toml] $root]
+    list [lmap corner [dict get $config corners] {dict get $corner name}] \
+        [lmap spec [dict get $config specs] {dict get $spec name}]
+} -result {{tt ss} {f0 h_f0 thd noise_stretch offset model_match}}
+
+test datasheet-1.4 {quoted where with a comma} -body {
+    dict get [datasheet::values [file join $cases redtow spec values.csv]] offset
+} -result schematic
+
+test datasheet-1.5 {bench cells tell the netlist} -body {
+    datasheet::netlists [file join $cases redtow]
+} -result {ac {extracted core1} thd schematic}
+
+test datasheet-2.1 {worst figure and corner of a row at its low end} -body {
+    pick [row f0] worst unit where source state
+} -result {96.1 kHz ss {extracted core1} met}
+
+test datasheet-2.2 {worst figure and corner of a row at its high end} -body {
+    pick [row h_f0] worst where source
+} -result {-2.5 tt {extracted core1}}
+
+test datasheet-2.3 {missed row on the schematic} -body {
+    pick [row thd] worst where source state verdict
+} -result {-52.5 ss schematic missed fail}
+
+test datasheet-2.4 {statistic row keeps its where} -body {
+    pick [row offset] worst where source
+} -result {4.25 {tt, sigma of 30 samples} schematic}
+
+test datasheet-2.5 {stretch row} -body {
+    pick [row noise_stretch] state stretch about
+} -result {missed 1 noise_stretch}
+
+test datasheet-2.6 {row without a figure carries its pending reason} -body {
+    pick [row model_match] worst source state reason
+} -result {{} {} {not measured} {the Verilog-A DCVC model is not built yet}}
+
+test datasheet-2.7 {table line of the known row} -body {
+    set text [generate [file join $cases redtow]]
+    string match "*\n| f0 | natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 96.1 | kHz | ss | extracted core1 | met |\n*" $text
+} -result 1
+
+test datasheet-2.8 {open rows name the failure and the pending reason} -body {
+    set text [generate [file join $cases redtow]]
+    list [string match "*- thd is missed. The run reports: -52.5 dBc*not listed in signoff/pending*" $text] \
+        [string match "*- model_match is not measured.*listed in signoff/pending: the Verilog-A DCVC model is not built yet.*" $text] \
+        [string match "*- noise_stretch*" $text]
+} -result {1 1 0}
+
+test datasheet-2.9 {run without inputs is named by HEAD} -body {
+    set head [exec git -C $root rev-parse --short HEAD]
+    string match "*named by the commit checked out when this file was made, $head. It ended in SIGNOFF FAIL.*" [generate [file join $cases redtow]]
+} -result 1
+
+test datasheet-2.10 {every marker filled, pins and plot commit in place} -body {
+    set text [generate [file join $cases redtow]]
+    list [regexp {@[A-Z]+@} $text] [string match "*\n| vcm | input |*" $text] [string match "*on commit 0123abc*" $text]
+} -result {0 1 1}
+
+test datasheet-3.1 {trim map missing} -body {
+    string match "*The trim map has not been run yet*" [generate [file join $cases redtow]]
+} -result 1
+
+test datasheet-3.2 {trim map present} -setup {
+    set run [scratchRun]
+    foreach name {trim_map.png trim_map.csv} {
+        close [open [file join $scratch doc $name] w]
+    }
+} -body {
+    set text [generate $run [file join $scratch doc]]
+    list [string match "*!\\\[Trim map\\\](trim_map.png)*" $text] [string match "*has not been run*" $text]
+} -result {1 0}
+
+test datasheet-4.1 {inputs matched to the commit that holds them} -body {
+    set hash [exec git -C $root show HEAD:signoff/redtow.limits.toml | sha256sum]
+    set span [datasheet::commitSpan [dict create benches/../signoff/redtow.limits.toml [lindex $hash 0] build/layout/core1.gds 00]]
+    list [dict get $span newest] [dict get $span files]
+} -result [list [exec git -C $root rev-parse --short HEAD] 1]
+
+test datasheet-4.2 {inputs that no commit holds} -body {
+    datasheet::commitSpan [dict create circuits/quad.spice [string repeat 0 64]]
+} -result {}
+
+test datasheet-5.1 {missing table} -setup {
+    set run [scratchRun]
+    file delete [file join $run spec table.md]
+} -body {
+    generate $run
+} -returnCodes error -match glob -result "sign-off table */spec/table.md is missing or unreadable"
+
+test datasheet-5.2 {missing values} -setup {
+    set run [scratchRun]
+    file delete [file join $run spec values.csv]
+} -body {
+    generate $run
+} -returnCodes error -match glob -result "sign-off values */spec/values.csv is missing or unreadable"
+
+test datasheet-5.3 {missing report} -setup {
+    set run [scratchRun]
+    file delete [file join $run report.json]
+} -body {
+    generate $run
+} -returnCodes error -match glob -result "sign-off report */report.json is missing or unreadable"
+
+test datasheet-5.4 {missing plot record} -body {
+    generate [file join $cases redtow] [file join $scratch nowhere]
+} -returnCodes error -match glob -result "plot record */plots.txt is missing; run make plots"
+
+test datasheet-5.5 {plot record naming a missing plot} -setup {
+    set run [scratchRun]
+    rewrite [file join $scratch doc plots.txt] {^files = .*$} {files = doc/response.png}
+} -body {
+    generate $run [file join $scratch doc]
+} -returnCodes error -match glob -result "plot */doc/response.png is missing; run make plots"
+
+test datasheet-5.6 {missing run from the command line} -body {
+    command --run [file join $scratch nowhere] --out [file join $scratch datasheet.md]
+} -match glob -result {1 {datasheet: reading *datasheet: sign-off report *report.json is missing or unreadable*}}
+
+test datasheet-6.1 {table row with a cell missing} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec table.md] {^\| 10 kHz.*$} {| 10 kHz sine of 400 mVpp differential | at most -55 | -52.5 | dBc | ss | -60.25 | missed on the schematic |}
+} -body {
+    datasheet::table [file join $run spec table.md]
+} -returnCodes error -match glob -result "*table.md line 5: 7 cells where 8 belong*"
+
+test datasheet-6.2 {table worst that is no number} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec table.md] {\| -52.5 \|} {| -52,5 |}
+} -body {
+    datasheet::table [file join $run spec table.md]
+} -returnCodes error -match glob -result "*table.md line 5: worst figure '-52,5' is not a number"
+
+test datasheet-6.3 {table line cut short} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec table.md] {^(\| output offset.*) \|$} {\1}
+} -body {
+    datasheet::table [file join $run spec table.md]
+} -returnCodes error -match glob -result "*table.md line 6: not a table line*"
+
+test datasheet-6.4 {table with another header} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec table.md] {^\| Row \| Limit.*$} {| Row | Limit | Worst | Unit | Where | Status |}
+} -body {
+    datasheet::table [file join $run spec table.md]
+} -returnCodes error -match glob -result "*table.md line 1: expected the header*"
+
+test datasheet-6.5 {values line with a field missing} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec values.csv] {^thd,ss,.*$} {thd,ss,-52.5,schematic}
+} -body {
+    datasheet::values [file join $run spec values.csv]
+} -returnCodes error -match glob -result "*values.csv line 7: 4 fields where 5 belong*"
+
+test datasheet-6.6 {values figure that is no number} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec values.csv] {^h_f0,tt,.*$} {h_f0,tt,n/a,dB,schematic}
+} -body {
+    datasheet::values [file join $run spec values.csv]
+} -returnCodes error -match glob -result "*values.csv line 4: value 'n/a' is not a number"
+
+test datasheet-6.7 {values with an unknown netlist} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec values.csv] {^f0,tt,.*$} {f0,tt,101.2,kHz,drawing}
+} -body {
+    datasheet::values [file join $run spec values.csv]
+} -returnCodes error -match glob -result "*values.csv line 2: unknown netlist 'drawing'*"
+
+test datasheet-6.8 {unknown status} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec table.md] {met on the schematic \|$} {passed |}
+} -body {
+    generate $run
+} -returnCodes error -result "table row f0: unknown status 'passed'"
+
+test datasheet-6.9 {table row that no spec names} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec table.md] {^\| 10 kHz sine} {| 20 kHz sine}
+} -body {
+    generate $run
+} -returnCodes error -match glob -result "table row '20 kHz sine of 400 mVpp differential' (line 5) matches no*"
+
+test datasheet-6.10 {table from another run than the report} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec table.md] {\| 4.25 \| mV} {| 4.75 | mV}
+} -body {
+    generate $run
+} -returnCodes error -result "table row offset gives 4.75 but report.json records 4.25, so the table comes from another run"
+
+test datasheet-6.11 {report that is no JSON} -setup {
+    set run [scratchRun]
+    rewrite [file join $run report.json] {^\s*"verdict".*$} {  "verdict" FAIL,}
+} -body {
+    generate $run
+} -returnCodes error -match glob -result "*report.json is not JSON*"
+
+test datasheet-6.12 {README without its pin table} -setup {
+    scratchRun
+    set path [file join $scratch README.md]
+    set fh [open $path w]
+    puts $fh "# Redtow\n\nA filter.\n\n## Using it\n\nRun it."
+    close $fh
+} -body {
+    datasheet::readme $path
+} -returnCodes error -match glob -result "*README.md has no Pins section"
+
+file delete -force $scratch
+cleanupTests

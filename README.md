@@ -91,4 +91,18 @@ make lvs
 make pex
 ```
 
-The layout is drawn by layout/core1.tcl from the kit's Magic device generators, and build/ receives every generated file. The corner crossings outside CI are in doc/crossings.md, and the design review with its status in doc/design_review.rst.
+The layout is drawn by layout/core1.tcl from the kit's Magic device generators, and build/ receives every generated file.
+
+Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signoff/redtow and the committed plots:
+
+```
+make datasheet
+```
+
+Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which takes 30 to 35 minutes on 8 cores. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time (under 2 minutes on 4 free cores). This needs gnuplot (the Debian package gnuplot-nox):
+
+```
+make plots
+```
+
+The corner crossings outside CI are in doc/crossings.md, the design review with its status in doc/design_review.rst, and the datasheet in doc/datasheet.md.
