@@ -486,7 +486,7 @@ proc datasheet::plotsText {record doc} {
             error "plot [file join $doc $name] is missing; run make plots"
         }
     }
-    return "The curves are generated files. `[dict get $record command]` ran tools/bench.tcl sim at every corner on commit [dict get $record commit], with schematic transistors and the trim code that each corner's search chose at 27 C and 3.3 V, and tools/plots.tcl drew [join $files {, }] from those runs with gnuplot. doc/plots.txt records the runs."
+    return "The curves are generated files. `[dict get $record command]` ran tools/bench.tcl sim at every corner on commit [dict get $record commit], with schematic transistors and the trim code that each corner's search chose at 27 C and 3.3 V, and tools/plots.tcl drew [join [lrange $files 0 end-1] {, }][expr {[llength $files] > 1 ? { and } : {}}][lindex $files end] from those runs with gnuplot. doc/plots.txt records the runs."
 }
 
 proc datasheet::trimText {doc} {
