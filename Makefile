@@ -4,7 +4,7 @@ CORNER ?= tt
 TRIM ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout lvs pex model trim-map datasheet clean
+.PHONY: sim test unit signoff layout lvs pex model trim-map datasheet plots clean
 
 # whole filter on transistors: AC, .noise and the 10 kHz transient
 sim:
@@ -56,7 +56,23 @@ $(LAYOUT_CONFIG): layout/layout.toml.in
 model:
 	tclsh tools/model.tcl --corner $(CORNER)
 
-trim-map datasheet:
+SIGNOFF_RUN = build/signoff/redtow
+
+# doc/datasheet.md from the last sign-off run and the committed plots
+datasheet: $(SIGNOFF_RUN)/report.json
+	tclsh tools/datasheet.tcl --run $(SIGNOFF_RUN)
+
+# A clone has no run yet, so the first datasheet waits about 30 minutes for one.
+# A run that ends in SIGNOFF FAIL still writes its report, and the datasheet says so.
+$(SIGNOFF_RUN)/report.json:
+	$(MAKE) layout build/layout/core1_lvs.spice
+	signoff run signoff/redtow.toml || test -f $@
+
+# the datasheet plots from every corner's ac, noise and thd runs on the schematic, four corners at a time
+plots:
+	tclsh tools/plots.tcl
+
+trim-map:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
