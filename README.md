@@ -93,6 +93,14 @@ make pex
 
 The layout is drawn by layout/core1.tcl from the kit's Magic device generators, and build/ receives every generated file.
 
+Compare the filter on the Verilog-A DCVC (model/dcvc.va) with the same filter on transistors at one corner:
+
+```
+make model CORNER=ss
+```
+
+It compiles the model with OpenVAF, characterises both DCVCs at that corner with benches/dcvc1.sp and benches/dcvc2.sp, runs the biquad on both and prints err_db, the largest |H| difference from 100 Hz to 300 kHz, in about 2 minutes. The model is the DCVC paper's equations 36 to 39 (Section 6) for each Z output, with Zx, R_Z, CpZ, the buffer output resistance and a first-order Z common-mode loop. Its poles sit on internal RC nodes, because OpenVAF handles only continuous-time equations. The common-mode loop's gain and pole are fixed values, not characterised, because the differential response does not depend on them.
+
 Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signoff/redtow and the committed plots:
 
 ```
