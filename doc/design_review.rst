@@ -186,4 +186,4 @@ Status of revision 3
      - Each X shunt has a threshold node that drives equal rescue current into both X nodes when the shunt starves, off at rest. The Z common-mode injection carries 3 uA so that a Z pair at vss slews up in time. Rows startup and startup_live preset Va and all four Z nodes at either rail, with each pair split both ways, and settle within 91.1 us at every corner in the run of commit 20f4ce8.
    * - T4
      - fixed
-     - The servo alone crosses Va exactly once in every one of 30 samples at every corner (row va_crossings, run of commit 20f4ce8), so no clamp was added. The recorded first-cut state could not be reached again by DC, and a transient started from it regulated within 35 us. The ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart. On the filter with both DCVCs on the Verilog-A model, .op converged once at tt with Va at 1.29 V and the replica's X pair 113 mV apart, a state that the servo-alone sweep does not show. The model bench now seeds the servo's nodes from the transistor run at the same corner. Whether the whole filter on transistors has the same DC solution was not run.
+     - The servo alone crosses Va exactly once in every one of 30 samples at every corner (row va_crossings, run of commit 20f4ce8), so no clamp was added. The recorded first-cut state could not be reached again by DC, and a transient started from it regulated within 35 us. The ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart. On the filter with both DCVCs on the Verilog-A model, .op ended at tt with Va at 1.26 to 1.29 V and the replica's X pair 113 mV apart, and at ss and ff it ended near the same state after gmin and source stepping had failed. The servo-alone sweep shows no such crossing. The model bench now seeds the servo's nodes from the transistor run at the same corner. Whether the whole filter on transistors has the same DC solution was not run.
