@@ -52,6 +52,10 @@ Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh also without nSD
 
 The schematic's `cparasitic` wire estimates are ideal capacitors, which LVS refuses. `make lvs` therefore writes `build/layout/core1_lvs.spice` from core1, the DCVC and the quad without them, and both configurations point core1 at that file.
 
+## Planted slip
+
+signoff/core1.toml carries one planted fault, tests/faults/core1_part_fingers.patch. It makes `part_shape` give every part of a split device all of the device's fingers, so the interleaved X followers, shunt copies, turn-round and buffers are drawn at two or four times their width. The fault check redraws the layout in a copy and requires the LVS of core1 to fail on those sizes.
+
 ## Results
 
 | cell | DRC | LVS | area |
