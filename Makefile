@@ -56,7 +56,11 @@ $(LAYOUT_CONFIG): layout/layout.toml.in
 model:
 	tclsh tools/model.tcl --corner $(CORNER)
 
-trim-map datasheet:
+# f0 of every trim code on the DCVC model at every corner, -40 to 105 C and the servo OTA offset
+trim-map:
+	tclsh tools/trim_map.tcl
+
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -49,7 +49,7 @@ First review
      - A trim range centred on nominal cannot reach the factor 1.204 that ss with wcs capacitors and a 3 sigma servo offset need.
      - degrades
      - DAC range 0.88 to 1.20 of nominal, LSB 2.1 %.
-     - The ac bench prints ``code`` and ``end_code`` at every corner. The trim map on the model is not built yet.
+     - The ac bench prints ``code`` and ``end_code`` at every corner. ``make trim-map`` maps f0 of every code on the DCVC model at every corner from -40 C to 105 C, with 3 sigma of servo OTA offset either way.
    * - R8
      - THD shares added by root sum understate the total by 4.7 dB, because same-order harmonics of one tone add in phase.
      - degrades

@@ -92,3 +92,11 @@ make pex
 ```
 
 The layout is drawn by layout/core1.tcl from the kit's Magic device generators, and build/ receives every generated file. The corner crossings outside CI are in doc/crossings.md, and the design review with its status in doc/design_review.rst.
+
+Map f0 over every trim code on the Verilog-A DCVC model:
+
+```
+make trim-map
+```
+
+This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It takes about 10 minutes on 6 cores, keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
