@@ -99,4 +99,4 @@ Map f0 over every trim code on the Verilog-A DCVC model:
 make trim-map
 ```
 
-This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It takes about 10 minutes on 6 cores, keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
+This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It takes 10 to 15 minutes on 6 cores, keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
