@@ -56,6 +56,10 @@ $(LAYOUT_CONFIG): layout/layout.toml.in
 model:
 	tclsh tools/model.tcl --corner $(CORNER)
 
+# f0 of every trim code on the DCVC model at every corner, -40 to 105 C and the servo OTA offset
+trim-map:
+	tclsh tools/trim_map.tcl
+
 SIGNOFF_RUN = build/signoff/redtow
 
 # doc/datasheet.md from the last sign-off run and the committed plots
@@ -71,10 +75,6 @@ $(SIGNOFF_RUN)/report.json:
 # the datasheet plots from every corner's ac, noise and thd runs on the schematic, four corners at a time
 plots:
 	tclsh tools/plots.tcl
-
-trim-map:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
 
 clean:
 	rm -rf build

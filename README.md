@@ -101,6 +101,14 @@ make model CORNER=ss
 
 It compiles the model with OpenVAF, characterises both DCVCs at that corner with benches/dcvc1.sp and benches/dcvc2.sp, runs the biquad on both and prints err_db, the largest |H| difference from 100 Hz to 300 kHz, in about 2 minutes. The model is the DCVC paper's equations 36 to 39 (Section 6) for each Z output, with Zx, R_Z, CpZ, the buffer output resistance and a first-order Z common-mode loop. Its poles sit on internal RC nodes, because OpenVAF handles only continuous-time equations. The common-mode loop's gain and pole are fixed values, not characterised, because the differential response does not depend on them.
 
+Map f0 over every trim code on the Verilog-A DCVC model:
+
+```
+make trim-map
+```
+
+This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It takes 10 to 15 minutes on 6 cores, keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
+
 Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signoff/redtow and the committed plots:
 
 ```
