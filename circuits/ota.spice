@@ -12,7 +12,7 @@ XM5 vcn vcn vss vss sg13_hv_nmos w=1u l=30u ; long diode puts vcn near 1.8 V and
 XM6 tail bp vdd vdd sg13_hv_pmos w=28u l=10u ; 5 uA tail, 2.5 uA a side
 
 * Sense inp
-XM7 f1 inp tail tail sg13_hv_pmos w=130u l=8u ; 4160 um2 a side for a low pair offset (the whole OTA measures 0.15 mV sigma), W/L of 65 for near weak inversion
+XM7 f1 inp tail tail sg13_hv_pmos w=130u l=8u ; 4160 um2 a side for a low pair offset (0.15 mV sigma for the whole OTA in make trim-map), W/L of 65 for near weak inversion
 XM8 f1 inp tail tail sg13_hv_pmos w=130u l=8u ; input unit, repeated for its own mismatch draw
 XM9 f1 inp tail tail sg13_hv_pmos w=130u l=8u ; input unit, repeated for its own mismatch draw
 XM10 f1 inp tail tail sg13_hv_pmos w=130u l=8u ; input unit, repeated for its own mismatch draw
