@@ -150,9 +150,8 @@ test datasheet-3.1 {trim map missing} -body {
 
 test datasheet-3.2 {trim map present} -setup {
     set run [scratchRun]
-    foreach name {trim_map.png trim_map.csv} {
-        close [open [file join $scratch doc $name] w]
-    }
+    close [open [file join $scratch doc trim_map.png] w]
+    file copy -force [file join $cases trim_map.csv] [file join $scratch doc trim_map.csv]
 } -body {
     set text [generate $run [file join $scratch doc]]
     list [string match "*!\\\[Trim map\\\](trim_map.png)*" $text] [string match "*has not been run*" $text]
@@ -292,4 +291,21 @@ test datasheet-6.12 {README without its pin table} -setup {
 } -returnCodes error -match glob -result "*README.md has no Pins section"
 
 file delete -force $scratch
+test datasheet-trim-1 {trim map: run, sigma and held codes} -body {
+    set map [datasheet::trimMap [file join $cases trim_map.csv]]
+    list [dict get $map commit] [dict get $map sigma] [llength [dict get $map rows]] [lrange [lindex [dict get $map held] 1] 0 2]
+} -result {95f3a19 0.1510 7 {tt +0 8}}
+
+test datasheet-trim-2 {trim map: codes inside at zero offset, failures counted, offset rows left out} -body {
+    datasheet::trimInside [dict get [datasheet::trimMap [file join $cases trim_map.csv]] rows]
+} -result {{tt 27 {5 to 6} 1} {tt -40 {3 to 4} 0}}
+
+test datasheet-trim-3 {trim map: a garbled row fails} -body {
+    datasheet::trimMap [file join $cases trim_map_garbled.csv]
+} -returnCodes error -match glob -result {*garbled line*}
+
+test datasheet-trim-4 {trim map: a missing file fails} -body {
+    datasheet::trimMap [file join $cases no_trim_map.csv]
+} -returnCodes error -match glob -result {*}
+
 cleanupTests
