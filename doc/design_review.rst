@@ -177,7 +177,7 @@ Status of revision 3
      - What was run
    * - T1
      - open, listed
-     - The X1 - X2 noise is follower flicker: 64 to 94 nV/rtHz at 100 Hz and 8 to 13 nV/rtHz at 100 kHz (signoff sim of the benches dcvc1 and dcvc2 at each corner on commit cd4320e), against 10 nV/rtHz from 100 Hz. The whole filter still meets the noise row at every corner, 118.2 uV at ff in the run of commit 20f4ce8, because the quads give only 35 to 50 uV with 150 pF.
+     - The X1 - X2 noise is follower flicker: 64 to 94 nV/rtHz at 100 Hz and 8 to 13 nV/rtHz at 100 kHz (signoff sim of the benches dcvc1 and dcvc2 at each corner on commit cd4320e), against 10 nV/rtHz from 100 Hz. The whole filter still meets the noise row at every corner, 118.0 uV at ff on the extracted core1 in the CI run of commit 3c361b0, because the quads give only 35 to 50 uV with 150 pF.
    * - T2
      - fixed, changed
      - 4 pF at Z left the unity-gain amplifier at 41 to 44 % overshoot, because alpha has a second-order response from the X follower loop. Each Z node carries about 12 pF inside the cell, taken out of C-hat, and the overshoot is at most 2.14 % at every corner (row dcvc_overshoot). The Z common-mode loop has 77.3 to 83.1 degrees of margin (row zcm_pm). Both figures come from the run of commit 20f4ce8.
@@ -187,3 +187,5 @@ Status of revision 3
    * - T4
      - fixed
      - The servo alone crosses Va exactly once in every one of 30 samples at every corner (row va_crossings, run of commit 20f4ce8), so no clamp was added. The recorded first-cut state could not be reached again by DC, and a transient started from it regulated within 35 us. The ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart. On the filter with both DCVCs on the Verilog-A model, .op ended at tt with Va at 1.26 to 1.29 V and the replica's X pair 113 mV apart, and at ss and ff it ended near the same state after gmin and source stepping had failed. The servo-alone sweep shows no such crossing. The model bench now seeds the servo's nodes from the transistor run at the same corner. Whether the whole filter on transistors has the same DC solution was not run.
+
+The drawn core runs extracted in the filter configuration since commit 4272e42. In the CI run of commit 3c361b0, f0, h_f0 and noise on the extracted core1 are met at every corner (f0 99.65 to 101.07 kHz, h_f0 -2.96 to -2.98 dB, noise 77.8 to 118.0 uV), and the Verilog-A DCVC matches the transistors within 0.18 to 0.20 dB from 100 Hz to 300 kHz (row model_match).
