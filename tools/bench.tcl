@@ -42,29 +42,7 @@ proc bench::setup {argv} {
     if {$trim ne "" && ![regexp {^[01]{4}$} $trim]} {
         error "TRIM '$trim' is not four binary digits t3 t2 t1 t0 (for example 0101)"
     }
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
-        dict set options header $::env(SIGNOFF_HEADER)
-        dict set options netlist $::env(SIGNOFF_NETLIST)
-        dict set options dir $::env(SIGNOFF_DIR)
-        dict set options corner $::env(SIGNOFF_CORNER)
-    } else {
-        if {[dict get $options corner] eq ""} {
-            dict set options corner tt
-        }
-        set corner [simlib::corner [dict get $options corner]]
-        if {[dict get $options dir] eq ""} {
-            dict set options dir [file join $root build sim [dict get $options corner]]
-        }
-        dict set options dir [file normalize [dict get $options dir]]
-        file mkdir [dict get $options dir]
-        set header [file join [dict get $options dir] header.spice]
-        set fh [open $header w]
-        puts -nonewline $fh [simlib::header $corner [dict get $options seed]]
-        close $fh
-        dict set options header $header
-        dict set options netlist ""
-    }
-    return $options
+    return [simlib::setup $options sim]
 }
 
 # Compose a deck from the header, the cells and a bench body

@@ -3,6 +3,7 @@
 package require json
 package require csv
 package require sha256
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,13 +11,16 @@ namespace eval datasheet {
 }
 
 proc datasheet::slurp {path what} {
-    if {![file readable $path]} {
-        error "$what $path is missing or unreadable"
+    wrdata::slurp $path $what
+}
+
+# Fail unless a record holds every key
+proc datasheet::require {record path keys} {
+    foreach key $keys {
+        if {![dict exists $record $key]} {
+            error "$path records no $key"
+        }
     }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
 }
 
 # Split a Markdown table line into its cells, keeping escaped bars
@@ -187,11 +191,7 @@ proc datasheet::report {path} {
     if {[catch {json::json2dict $text} report]} {
         error "$path is not JSON: $report"
     }
-    foreach key {version name verdict} {
-        if {![dict exists $report $key]} {
-            error "$path records no $key"
-        }
-    }
+    require $report $path {version name verdict}
     return $report
 }
 
@@ -227,11 +227,7 @@ proc datasheet::plots {path} {
             dict set record $key $value
         }
     }
-    foreach key {command commit files} {
-        if {![dict exists $record $key]} {
-            error "$path records no $key"
-        }
-    }
+    require $record $path {command commit files}
     return $record
 }
 

@@ -22,29 +22,7 @@ proc model::setup {argv} {
             default { error "usage: model.tcl ?--corner NAME? ?--dir FOLDER?" }
         }
     }
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
-        dict set options header $::env(SIGNOFF_HEADER)
-        dict set options netlist $::env(SIGNOFF_NETLIST)
-        dict set options dir $::env(SIGNOFF_DIR)
-        dict set options corner $::env(SIGNOFF_CORNER)
-        return $options
-    }
-    if {[dict get $options corner] eq ""} {
-        dict set options corner tt
-    }
-    set corner [simlib::corner [dict get $options corner]]
-    if {[dict get $options dir] eq ""} {
-        dict set options dir [file join $root build model [dict get $options corner]]
-    }
-    dict set options dir [file normalize [dict get $options dir]]
-    file mkdir [dict get $options dir]
-    set header [file join [dict get $options dir] header.spice]
-    set fh [open $header w]
-    puts -nonewline $fh [simlib::header $corner]
-    close $fh
-    dict set options header $header
-    dict set options netlist ""
-    return $options
+    return [simlib::setup $options model]
 }
 
 # Compile the Verilog-A DCVC into the run folder

@@ -197,4 +197,32 @@ proc simlib::hints {path patterns} {
     return $found
 }
 
+# Take the corner, run folder, header and cells from sign-off, or make them for a run outside it
+proc simlib::setup {options folder} {
+    variable root
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        dict set options header $::env(SIGNOFF_HEADER)
+        dict set options netlist $::env(SIGNOFF_NETLIST)
+        dict set options dir $::env(SIGNOFF_DIR)
+        dict set options corner $::env(SIGNOFF_CORNER)
+        return $options
+    }
+    if {[dict get $options corner] eq ""} {
+        dict set options corner tt
+    }
+    set corner [corner [dict get $options corner]]
+    if {[dict get $options dir] eq ""} {
+        dict set options dir [file join $root build $folder [dict get $options corner]]
+    }
+    dict set options dir [file normalize [dict get $options dir]]
+    file mkdir [dict get $options dir]
+    set header [file join [dict get $options dir] header.spice]
+    set fh [open $header w]
+    puts -nonewline $fh [header $corner [dict get $options seed]]
+    close $fh
+    dict set options header $header
+    dict set options netlist ""
+    return $options
+}
+
 package provide simlib 1.0

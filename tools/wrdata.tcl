@@ -10,14 +10,20 @@ proc wrdata::finite {text} {
     expr {[string is double -strict $text] && $text == $text && abs($text) < Inf}
 }
 
-# Return the line number and words of every line that holds data
-proc wrdata::lines {path what} {
+# Read a whole file, or fail naming what it should hold
+proc wrdata::slurp {path what} {
     if {![file readable $path]} {
         error "$what $path is missing or unreadable"
     }
     set fh [open $path]
     set text [read $fh]
     close $fh
+    return $text
+}
+
+# Return the line number and words of every line that holds data
+proc wrdata::lines {path what} {
+    set text [slurp $path $what]
 
     set found {}
     set number 0
