@@ -11,6 +11,7 @@ namespace eval bench {
     variable leaves {dcvc quad quad4 replica ota refbuf vb_gen trim_dac bias}
     variable parents {core1 servo redtow}
     variable probes 0
+    variable opseed ""
 }
 
 # Parse the command line or the sign-off environment
@@ -50,6 +51,7 @@ proc bench::deck {options body overrides code} {
     variable root
     variable leaves
     variable parents
+    variable opseed
     set lines [list "* [dict get $options name] bench, code $code" ".include \"[dict get $options header]\""]
     lappend lines {*}$overrides
     set defined ""
@@ -84,7 +86,12 @@ proc bench::deck {options body overrides code} {
             if {[string match ../circuits/* $path] || $path eq "cells.inc"} {
                 continue
             }
-            set line ".include \"[file join $root benches $path]\""
+            set path [file join $root benches $path]
+            # the seed's operating point replaces the few hints once this run has one
+            if {[file tail $path] eq "nodeset.inc" && $opseed ne ""} {
+                set path $opseed
+            }
+            set line ".include \"$path\""
         }
         lappend lines $line
     }
@@ -126,6 +133,25 @@ proc bench::probe {options code} {
     return [expr {$f0 / 1e3}]
 }
 
+# One cold operating point at 27 C and 3.3 V, checked for regulation, whose node voltages
+# start Newton in every later deck of the run: a cold start of the extracted core went
+# through dynamic gmin stepping (2,235 iterations, 7.4 s), a seeded one converged in
+# 15 to 26 iterations at the other codes. Each deck still solves its own circuit to
+# the same tolerances; only the first guess changes.
+# The measurement at the corner's own supply and temperature takes a second seed,
+# which starts from the first: its deck would otherwise solve two cold operating
+# points, one for the servo check and one inside the analysis.
+proc bench::seed {options code overrides tag} {
+    variable opseed
+    set dir [dict get $options dir]
+    simulate $options seed $overrides $code $tag
+    # The trim DAC's bit nodes swing between rails with the code, and a seed
+    # from another code leaves Newton in gmin stepping, so they start unset.
+    set count [simlib::nodesets [file join $dir seed.txt] [file join $dir $tag.inc] {*.xdac.*}]
+    set opseed [file join $dir $tag.inc]
+    puts "$tag: $count node voltages at code $code"
+}
+
 # Choose the trim code at 27 C and 3.3 V, or take the pins given
 proc bench::choose {options} {
     set trim [dict get $options trim]
@@ -134,6 +160,7 @@ proc bench::choose {options} {
         puts "code = $code"
         return $code
     }
+    seed $options 8 {".temp 27" ".param vdd=3.3"} seed
     set found [trim::search [list bench::probe $options] 100.0]
     puts "code = [dict get $found code]"
     puts "end_code = [dict get $found end]"
@@ -142,6 +169,10 @@ proc bench::choose {options} {
 
 # Measure one bench at the corner with the code held
 proc bench::measure {options name code} {
+    # offset powers up from zero in a transient, which a seed at full supply would not help
+    if {$name ne "offset"} {
+        seed $options $code {} seed_$name
+    }
     set values [simulate $options $name {} $code $name]
     set dir [dict get $options dir]
     switch -- $name {

@@ -17,7 +17,10 @@ proc trim::measure {probe code cacheName} {
     dict get $cache $code
 }
 
-# Find the code whose f0 is nearest the target
+# Find the code whose f0 is nearest the target, for an f0 that rises with code.
+# The middle code goes first (a bench seeds its operating point there), then the end
+# code on the target's side, then codes interpolated inside the bracket. After two
+# probes in a row that each failed to halve the bracket, the next one bisects it.
 proc trim::search {probe target {codes 16}} {
     if {![string is double -strict $target]} {
         error "target '$target' is not a number"
@@ -26,14 +29,25 @@ proc trim::search {probe target {codes 16}} {
         error "code count must be an integer of at least 2, got '$codes'"
     }
     set cache [dict create]
+    set first [expr {$codes / 2}]
+    set last [expr {$codes - 1}]
+    set fFirst [measure $probe $first cache]
 
-    # Probe the end codes
-    set low 0
-    set high [expr {$codes - 1}]
-    set fLow [measure $probe $low cache]
-    set fHigh [measure $probe $high cache]
+    # Bracket the target with the end code on its side
+    if {$target <= $fFirst || $first == $last} {
+        set low 0
+        set high $first
+        set fLow [measure $probe $low cache]
+        set fHigh $fFirst
+    } else {
+        set low $first
+        set high $last
+        set fLow $fFirst
+        set fHigh [measure $probe $high cache]
+    }
     if {$fHigh <= $fLow} {
-        error "f0 does not rise with code: $fLow at code 0, $fHigh at code $high"
+        error "f0 does not rise with code: [dict get $cache $low] at code $low,\
+            [dict get $cache $high] at code $high"
     }
 
     if {$target <= $fLow} {
@@ -41,24 +55,36 @@ proc trim::search {probe target {codes 16}} {
     } elseif {$target >= $fHigh} {
         set code $high
     } else {
-        # Bisect, keeping f0(low) < target <= f0(high)
+        # Keep f0(low) < target <= f0(high)
+        set slow 0
         while {$high - $low > 1} {
-            set middle [expr {($low + $high) / 2}]
-            if {[measure $probe $middle cache] < $target} {
-                set low $middle
+            set width [expr {$high - $low}]
+            if {$slow >= 2} {
+                set next [expr {($low + $high) / 2}]
             } else {
-                set high $middle
+                set next [expr {$low + round(($target - $fLow) * $width / ($fHigh - $fLow))}]
+                set next [expr {min(max($next, $low + 1), $high - 1)}]
             }
+            set fNext [measure $probe $next cache]
+            if {$fNext <= $fLow || $fNext >= $fHigh} {
+                error "f0 does not rise with code: $fLow at code $low, $fNext at code $next, $fHigh at code $high"
+            }
+            if {$fNext < $target} {
+                set low $next
+                set fLow $fNext
+            } else {
+                set high $next
+                set fHigh $fNext
+            }
+            set slow [expr {2 * ($high - $low) > $width ? $slow + 1 : 0}]
         }
 
         # Pick the nearer neighbor of the crossing
-        set below [expr {$target - [dict get $cache $low]}]
-        set above [expr {[dict get $cache $high] - $target}]
-        set code [expr {$above < $below ? $high : $low}]
+        set code [expr {$fHigh - $target < $target - $fLow ? $high : $low}]
     }
 
     dict create code $code f0 [dict get $cache $code] \
-        end [expr {$code == 0 || $code == $codes - 1}] probes [dict size $cache]
+        end [expr {$code == 0 || $code == $last}] probes [dict size $cache]
 }
 
 # Run an external command with the code appended

@@ -138,7 +138,7 @@ After a change to the Z common-mode devices, LVS compared the new schematic with
 Magic in batch exits with 0 after a Tcl error, and a cell drawn again over an old .mag kept the old paint. The script wraps its body in catch and exits with 1, and deletes each cell's .mag before it draws it.
 
 ## Extracted core ran five to ten times slower
-With the extracted core1 in the filter, a cold operating point took 56 s against 5 s on the schematic, and the ac search ran past its 4-minute limit at ff. Magic's coupling capacitors raised Sparse's fill-in from 2,516 to 54,791 entries, so every Newton step cost about 80 times more. The filter decks now set KLU, except the noise deck, because KLU breaks .noise. Every filter deck shunts each node with rshunt = 1e12, which alone cut Sparse's fill-in to 7,274. The trim search sweeps only 30 to 300 kHz and leaves the servo check to the measurement at the chosen code. Nodesets taken from a solved operating point did not help, because Newton still fell back to gmin stepping one trim code away, and KLU rejects a nodeset on a node that only resistors reach.
+With the extracted core1 in the filter, a cold operating point took 56 s against 5 s on the schematic, and the ac search ran past its 4-minute limit at ff. Magic's coupling capacitors raised Sparse's fill-in from 2,516 to 54,791 entries, so every Newton step cost about 80 times more. The filter decks now set KLU, except the noise deck, because KLU breaks .noise. Every filter deck shunts each node with rshunt = 1e12, which alone cut Sparse's fill-in to 7,274. The trim search sweeps only 30 to 300 kHz and leaves the servo check to the measurement at the chosen code. Nodesets taken from a solved operating point did not help at first, because Newton still fell back to gmin stepping one trim code away; that record also noted that KLU had rejected a nodeset on a node that only resistors reach, which the later seeded runs did not show.
 
 ## Overload burst edge
 The overload deck ended its burst with an ideal step. On the extracted core at ff the run then stopped with a time step too small at the bias pin, with KLU and with Sparse. The burst now ends in a 100 ns ramp at the same peak.
@@ -151,3 +151,10 @@ The first model took alpha and Zx from the X node of the characterisation benche
 
 ## Model filter out of regulation at its operating point
 The model filter's .op landed with Va near 1.2 V and the servo out of regulation at ss and ff, while the same servo with transistor DCVCs converged. Gmin and source stepping both failed there. Writing the X and output ports of the Verilog-A model as conductances instead of voltage sources, seeding the servo's nodes from the transistor run, and leaving out rshunt made the operating point converge at every corner.
+
+## A seed one trim code away fell back to gmin stepping
+Each deck of the trim search solved a cold operating point of the extracted filter: 2,235 Newton iterations through dynamic gmin stepping, 7.4 s of the 9 to 14 s a probe took, and the measurement deck solved two. A seed taken from code 8 at 27 C converged in 15 iterations at codes 9 to 15 and at code 0, but fell back to gmin stepping (2,238 to 2,468 iterations) at codes 1 to 7, where the trim DAC's bit 3 turns off: the seed held that bit's node near 1.79 V, where it now sits near 0 V. The seed now leaves out the trim DAC's nodes, and codes 1 to 6 converge in 21 to 26 iterations (code 7 in 105). tools/bench.tcl runs one cold seed a run at 27 C and 3.3 V, a second one at the corner before the measurement, and starts the search at code 8 with the end on the target's side and interpolation (four probes at most on a linear f0, against six). The ac bench at tt took 31 s alone against 88 s, with the same figures (signoff sim on the working tree after b8c70eb).
+
+## Looser time steps stopped the live start-up deck at ss
+To bring the start-up decks under 2 minutes at one corner, the railed-preset transients were run with reltol 3e-4, trtol 14 and a 2 us maximum step (38 to 42 % fewer Newton iterations at tt, settle times within 0.4 us), and then with trtol 14 and a 2 us step at reltol 1e-4. startup passed at ss both times (2.1 and 2.5 minutes with two runs at once), but startup_live at ss stopped with a time step too small in the preset with Va and every Z node high, at 69 us, in a smooth part of the settling where ibias stays at 1.1117 V. The decks keep reltol 1e-4, trtol 7 and a 1 us step, where all eight presets complete at every corner.
+
