@@ -66,7 +66,7 @@ SIGNOFF_RUN = build/signoff/redtow
 datasheet: $(SIGNOFF_RUN)/report.json
 	tclsh tools/datasheet.tcl --run $(SIGNOFF_RUN)
 
-# A clone has no run yet, so the first datasheet waits about 30 minutes for one.
+# A clone has no run yet, so the first datasheet waits about 18 minutes for one.
 # A run that ends in SIGNOFF FAIL still writes its report, and the datasheet says so.
 $(SIGNOFF_RUN)/report.json:
 	$(MAKE) layout build/layout/core1_lvs.spice

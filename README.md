@@ -29,7 +29,7 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 ## Results
 
 <!-- results: written by tools/results.tcl -->
-Figures from `signoff run signoff/redtow.toml` on commit 3c361b0 (CI, 33 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late and overload decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
+Figures from `signoff run signoff/redtow.toml` on commit 1693d23 (CI, 19 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late and overload decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signo
 make datasheet
 ```
 
-Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which takes 30 to 35 minutes on 8 cores. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time (under 2 minutes on 4 free cores). This needs gnuplot (the Debian package gnuplot-nox):
+Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which took 17.5 minutes on 8 cores in the CI run of 1693d23. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time (under 2 minutes on 4 free cores). This needs gnuplot (the Debian package gnuplot-nox):
 
 ```
 make plots

@@ -156,5 +156,5 @@ The model filter's .op landed with Va near 1.2 V and the servo out of regulation
 Each deck of the trim search solved a cold operating point of the extracted filter: 2,235 Newton iterations through dynamic gmin stepping, 7.4 s of the 9 to 14 s a probe took, and the measurement deck solved two. A seed taken from code 8 at 27 C converged in 15 iterations at codes 9 to 15 and at code 0, but fell back to gmin stepping (2,238 to 2,468 iterations) at codes 1 to 7, where the trim DAC's bit 3 turns off: the seed held that bit's node near 1.79 V, where it now sits near 0 V. The seed now leaves out the trim DAC's nodes, and codes 1 to 6 converge in 21 to 26 iterations (code 7 in 105). tools/bench.tcl runs one cold seed a run at 27 C and 3.3 V, a second one at the corner before the measurement, and starts the search at code 8 with the end on the target's side and interpolation (four probes at most on a linear f0, against six). The ac bench at tt took 31 s alone against 88 s, with the same figures (signoff sim on the working tree after b8c70eb).
 
 ## Looser time steps stopped the live start-up deck at ss
-To bring the start-up decks under 2 minutes at one corner, the railed-preset transients were run with reltol 3e-4, trtol 14 and a 2 us maximum step (38 to 42 % fewer Newton iterations at tt, settle times within 0.4 us), and then with trtol 14 and a 2 us step at reltol 1e-4. startup passed at ss both times (2.1 and 2.5 minutes with two runs at once), but startup_live at ss stopped with a time step too small in the preset with Va and every Z node high, at 69 us, in a smooth part of the settling where ibias stays at 1.1117 V. The decks keep reltol 1e-4, trtol 7 and a 1 us step, where all eight presets complete at every corner.
+To bring the start-up decks under 2 minutes at one corner, the railed-preset transients were run with reltol 3e-4, trtol 14 and a 2 us maximum step (38 to 42 % fewer Newton iterations at tt, settle times within 0.4 us), and then with trtol 14 and a 2 us step at reltol 1e-4. startup passed at ss both times (2.1 and 2.5 minutes with two runs at once), but startup_live at ss stopped with a time step too small in the preset with Va and every Z node high, at 69 us, in a smooth part of the settling where ibias stays at 1.1117 V. The decks keep reltol 1e-4, trtol 7 and a 1 us step, where all eight presets complete at every corner. A run at tt with every node written shows where the steps go: 418 of 1,002 time points fall in the 10 us supply ramp (17 ns median step), about 250 more fall between 40 and 66 us, where DCVC1's Z-side PMOS mirror gates (gp, gn) leave the rail near 51 us and ring (70 ns steps), and 230 follow at the 1 us maximum step. The start-up decks therefore stay over 2 minutes at one corner under CI load (189 s at ff, 167 s at ss in the CI run of 1693d23), and bench_time stays in signoff/pending after three attempts.
 
