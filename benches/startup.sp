@@ -14,6 +14,9 @@
 * KLU, because Sparse runs the extracted core's coupling capacitors five times slower
 .options klu
 
+* only the nodes the settling test reads, which took 9 % off a preset at tt
+.save v(xdut.va) v(outp) v(outn) v(bpp) v(bpn) v(vcm)
+
 .control
 foreach a 0 1
   foreach s 0 1 2 3
