@@ -60,7 +60,7 @@ Figures from `signoff run signoff/redtow.toml` on commit 1693d23 (CI, 19 min for
 | phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.295 | deg | ss | 77.295 | 83.119 | met on the schematic |
 <!-- end of results -->
 
-Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS. The noise row at ff, 118.0 uV on the extracted core1, is 2 uV under the specification's 120 uV. The stretch noise row (80 uV) is met only at ss (77.8 uV), and the stretch THD row (-65 dBc) at every corner. The Verilog-A model agrees with the transistors within 0.18 to 0.20 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows: the stretch noise row, the X1 - X2 noise density of finding T1, the CI time (33 min against 30), the start-up decks' run time and the crossings on the extracted core. `doc/failures.md` records each design failure with its cause and fix.
+Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS. The noise row at ff, 118.0 uV on the extracted core1, is 2 uV under the specification's 120 uV. The stretch noise row (80 uV) is met only at ss (77.8 uV), and the stretch THD row (-65 dBc) at every corner. The Verilog-A model agrees with the transistors within 0.18 to 0.20 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows: the stretch noise row, the X1 - X2 noise density of finding T1 and the start-up decks' run time (189 s at one corner under CI load, against 2 minutes). `doc/failures.md` records each design failure with its cause and fix.
 
 The extracted core re-derives CpZ. In the CI run of 3c361b0, Magic's extraction of core1 adds 0.21 pF of wiring at Z1+ and 0.23 pF at Z1-, so CpZ is about 12.45 pF against 12.25 pF in the DCVC alone (`signoff sim` of dcvc1 at tt on 9ce3b78), and eight 107 um cap_cmim units (137.5 pF) leave each Z node at 150.0 pF. C-hat is therefore unchanged. The wire estimates of the schematic core1, used by the thd and margin benches, now carry the extracted wiring.
 

@@ -14,13 +14,13 @@ Slow and cold at 3.0 V (ss, -40 C, wcs passives) is the sign-off corner ss and r
 | ss_bcs | ss | 3.0 V | -40 C | bcs |
 | ff_wcs | ff | 3.6 V | -40 C | wcs |
 
-Figures of that run (commit 20f4ce8, schematic transistors), 4 min 23 s on two cores:
+Figures of the run on commit 72507b2, 3 min 12 s on two cores. The ac bench ran on the extracted core1 with schematic DCVC2, quads and servo; the dcvc and servo benches ran on schematic transistors. An earlier run on commit 20f4ce8, all on schematic transistors, gave the same dcvc and servo figures and f0 within 0.05 kHz, h_f0 within 0.05 dB.
 
 | figure | ff_hot_low | ss_bcs | ff_wcs | limit |
 |---|---|---|---|---|
-| f0 with the code chosen at 27 C (code) | 99.03 kHz (3) | 100.20 kHz (3) | 100.56 kHz (13) | 95 to 105 kHz |
-| h_f0 | -3.009 dB | -3.057 dB | -2.959 dB | -3.6 to -2.4 dB |
-| attenuation at 1 MHz | 39.83 dB | 39.57 dB | 39.57 dB | at least 35 dB |
+| f0 with the code chosen at 27 C (code) | 99.04 kHz (3) | 100.23 kHz (3) | 100.61 kHz (13) | 95 to 105 kHz |
+| h_f0 | -2.969 dB | -3.020 dB | -2.916 dB | -3.6 to -2.4 dB |
+| attenuation at 1 MHz | 39.87 dB | 39.60 dB | 39.66 dB | at least 35 dB |
 | servo k, Va, Vb | 3.08, 2.458 V, 2.880 V | 4.21, 2.646 V, 2.880 V | 6.01, 2.682 V, 2.880 V | |
 | servo phase margin | 84.7 deg | 82.3 deg | 84.8 deg | at least 45 deg |
 | servo settling from either rail | 43.1 us | 38.7 us | 50.9 us | |
