@@ -38,43 +38,43 @@ XM1BS d2 nd s1b vss sg13_hv_nmos w=140u l=4u ng=8 ; as XM1AS
 XR1BS s1b vss vss rppd w=7u l=346u ; as XR1AS
 XM1BB x2 pd p1b vdd sg13_hv_pmos w={70u+xs*10u} l=4u ; as XM1AB
 XR1BB vdd p1b vss rppd w={3.5u+xs*0.5u} l=230u ; as XR1AB
-XM2B k2 d2 n2b vss sg13_hv_nmos w={xs*15u} l=2u ; local feedback shunt
+XM2B k2 d2 n2b vss sg13_hv_nmos w={xs*15u} l=2u ; as XM2A
 XR2B n2b vss vss rppd w={xs*1u} l=92u ; as XR2A
 XM2BC x2 cn k2 vss sg13_hv_nmos w={xs*10u} l=1u ; as XM2AC
 XCWX1 x1 vss cparasitic c=30f ; wire estimate
 XCWX2 x2 vss cparasitic c=30f ; wire estimate
 
 * Z+ mirrors
-XMPA kpa d1 npa vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X1 shunt
+XMPA kpa d1 npa vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X1 shunt, the size of XM2A for a 1:1 copy
 XRPA npa vss vss rppd w={xs*1u} l=92u ; as XR2A
-XMPAC gp cn kpa vss sg13_hv_nmos w={xs*10u} l=1u ; cascode
-XMPD qpd gp spd vdd sg13_hv_pmos w={xs*10u} l=2u ; turns the X1 copy round to source into Z+
+XMPAC gp cn kpa vss sg13_hv_nmos w={xs*10u} l=1u ; as XM2AC, so the copy drain sits where the shunt drain does
+XMPD qpd gp spd vdd sg13_hv_pmos w={xs*10u} l=2u ; the size of XMPO, so the turn-round copies 1:1; l = 2 um for match at low current
 XRPD vdd spd vss rppd w={xs*1u} l=231u ; 0.3 V of degeneration sets the match and noise of the turn-round
 XMPDC gp cp qpd vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode, its drain closes the diode
-XMPO qpo gp spo vdd sg13_hv_pmos w={xs*10u} l=2u ; X1 current into Z+
+XMPO qpo gp spo vdd sg13_hv_pmos w={xs*10u} l=2u ; the size of XMPD, a 1:1 copy of the X1 current into Z+
 XRPO vdd spo vss rppd w={xs*1u} l=231u ; as XRPD
 XCPD vdd spd cap_cmim w={xs*32u} l=32u ; bypasses XRPD above about 2 MHz, because the degenerated turn-round alone rang in the unity-gain loop
 XCPO vdd spo cap_cmim w={xs*32u} l=32u ; as XCPD
-XMPOC zp cp qpo vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode for R_Z
-XMPB kpb d2 npb vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X2 shunt, sinks from Z+
+XMPOC zp cp qpo vdd sg13_hv_pmos w={xs*20u} l=0.5u ; as XMPDC, raises R_Z by its gain; l = 0.5 um keeps its capacitance at Z+ small
+XMPB kpb d2 npb vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X2 shunt, sinks from Z+; the size of XM2B for a 1:1 copy
 XRPB npb vss vss rppd w={xs*1u} l=92u ; as XR2A
-XMPBC zp cn kpb vss sg13_hv_nmos w={xs*10u} l=1u ; cascode for R_Z
+XMPBC zp cn kpb vss sg13_hv_nmos w={xs*10u} l=1u ; as XM2AC, raises R_Z and keeps the copy drain where the shunt drain is
 
 * Z- mirrors
-XMNB knb d2 nnb vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X2 shunt
+XMNB knb d2 nnb vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X2 shunt, the size of XM2B for a 1:1 copy
 XRNB nnb vss vss rppd w={xs*1u} l=92u ; as XR2A
-XMNBC gn cn knb vss sg13_hv_nmos w={xs*10u} l=1u ; cascode
-XMND qnd gn snd vdd sg13_hv_pmos w={xs*10u} l=2u ; turns the X2 copy round to source into Z-
+XMNBC gn cn knb vss sg13_hv_nmos w={xs*10u} l=1u ; as XMPAC
+XMND qnd gn snd vdd sg13_hv_pmos w={xs*10u} l=2u ; as XMPD
 XRND vdd snd vss rppd w={xs*1u} l=231u ; as XRPD
 XMNDC gn cp qnd vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode, its drain closes the diode
-XMNO qno gn sno vdd sg13_hv_pmos w={xs*10u} l=2u ; X2 current into Z-
+XMNO qno gn sno vdd sg13_hv_pmos w={xs*10u} l=2u ; as XMPO, a 1:1 copy of the X2 current into Z-
 XRNO vdd sno vss rppd w={xs*1u} l=231u ; as XRPD
 XCND vdd snd cap_cmim w={xs*32u} l=32u ; as XCPD
 XCNO vdd sno cap_cmim w={xs*32u} l=32u ; as XCPD
-XMNOC zn cp qno vdd sg13_hv_pmos w={xs*20u} l=0.5u ; cascode for R_Z
-XMNA kna d1 nna vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X1 shunt, sinks from Z-
+XMNOC zn cp qno vdd sg13_hv_pmos w={xs*20u} l=0.5u ; as XMPOC
+XMNA kna d1 nna vss sg13_hv_nmos w={xs*15u} l=2u ; copy of the X1 shunt, sinks from Z-; the size of XM2A for a 1:1 copy
 XRNA nna vss vss rppd w={xs*1u} l=92u ; as XR2A
-XMNAC zn cn kna vss sg13_hv_nmos w={xs*10u} l=1u ; cascode for R_Z
+XMNAC zn cn kna vss sg13_hv_nmos w={xs*10u} l=1u ; as XMPBC
 
 * Z capacitance
 XCZP zp vss cap_cmim w=90u l=90u ; 12 pF puts the unity-gain crossover 2G/CpZ near 1.3 MHz, where p_i and p_v lag little even at ff
@@ -85,10 +85,10 @@ XCWZN zn vss cparasitic c=30f ; wire estimate
 * X common-mode sense
 XMSA ks1 d1 nsa vss sg13_hv_nmos w={xs*3.75u} l=2u ; quarter copy of the X1 shunt
 XRSA nsa vss vss rppd w={xs*1u} l=368u ; four times XR2A, for the same drop at a quarter of the current
-XMSAC s cn ks1 vss sg13_hv_nmos w={xs*2.5u} l=1u ; cascode
+XMSAC s cn ks1 vss sg13_hv_nmos w={xs*2.5u} l=1u ; a quarter of XM2AC, the same current density for the quarter copy
 XMSB ks2 d2 nsb vss sg13_hv_nmos w={xs*3.75u} l=2u ; quarter copy of the X2 shunt
 XRSB nsb vss vss rppd w={xs*1u} l=368u ; as XRSA
-XMSBC s cn ks2 vss sg13_hv_nmos w={xs*2.5u} l=1u ; cascode
+XMSBC s cn ks2 vss sg13_hv_nmos w={xs*2.5u} l=1u ; as XMSAC
 XMSR s pb vdd vdd sg13_hv_pmos w={xs*5u} l=2u ; half a shunt quiescent current, the sum of the quarter copies
 XCS s vss cap_cmim w=28u l=28u ; dominant pole of the return loop
 
@@ -97,8 +97,8 @@ XMDA vss s ua ua sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output 
 XMDAB ua pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA
 XMDB vdd s la vss sg13_hv_nmos w=2.5u l=0.5u ; level shift down for the PMOS output gate
 XMDBS la ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
-XMDN vdd ua r vss sg13_hv_nmos w={xs*5u} l=0.5u ; sources the return current
-XMDP vss la r r sg13_hv_pmos w={xs*20u} l=0.5u ; sinks the return current
+XMDN vdd ua r vss sg13_hv_nmos w={xs*5u} l=0.5u ; scaled with xs like the shunt currents it returns; l = 0.5 um keeps the return loop fast
+XMDP vss la r r sg13_hv_pmos w={xs*20u} l=0.5u ; four times XMDN for the PMOS mobility, so both half-cycles return alike
 
 * return split
 XRR1 r x1 vss rppd w=2u l={2*rl} ; matched pair splits the return in the same ratio on both half-cycles, twice rl to halve its 4kT/R current into X
@@ -109,12 +109,12 @@ XRR2 r x2 vss rppd w=2u l={2*rl} ; as XRR1
 * When either shunt falls below half its quiescent current, its gate node rises and both X nodes get the same rescue current.
 XMQA kq1 d1 nqa vss sg13_hv_nmos w=1.5u l=2u ; tenth of a unit shunt, 0.5 uA at rest
 XRQA nqa vss vss rppd w=1u l=920u ; same drop as XR2A
-XMQAC gq1 cn kq1 vss sg13_hv_nmos w=1u l=1u ; cascode
+XMQAC gq1 cn kq1 vss sg13_hv_nmos w=1u l=1u ; a tenth of a unit XM2AC, the same current density for the tenth copy
 XMQAS gq1 pb vdd vdd sg13_hv_pmos w=1u l=4u ; 0.25 uA threshold
 XCQA gq1 vss cap_cmim w=58u l=58u ; dominant pole of the rescue loop
 XMQB kq2 d2 nqb vss sg13_hv_nmos w=1.5u l=2u ; as XMQA
 XRQB nqb vss vss rppd w=1u l=920u ; as XRQA
-XMQBC gq2 cn kq2 vss sg13_hv_nmos w=1u l=1u ; cascode
+XMQBC gq2 cn kq2 vss sg13_hv_nmos w=1u l=1u ; as XMQAC
 XMQBS gq2 pb vdd vdd sg13_hv_pmos w=1u l=4u ; as XMQAS
 XCQB gq2 vss cap_cmim w=58u l=58u ; as XCQA
 XMX1A vdd gq1 x1 vss sg13_hv_nmos w=20u l=1u ; off at rest, gate near vss
@@ -124,7 +124,7 @@ XMX2B vdd gq2 x2 vss sg13_hv_nmos w=20u l=1u ; as XMX2A
 
 * Z+ buffer
 XMP18 tp pb vdd vdd sg13_hv_pmos w={os*40u} l=2u ; tail of the matched pair
-XMP16 np16 zp tp tp sg13_hv_pmos w={os*20u} l=1u ; follower from Z+
+XMP16 np16 zp tp tp sg13_hv_pmos w={os*20u} l=1u ; half the tail current, matched to XMP17; l = 1 um for match with little gate capacitance at Z+
 XMP17 cpo op tp tp sg13_hv_pmos w={os*20u} l=1u ; follower from O+, matched to the one from Z+
 XMP20 np16 np16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower currents equal
 XMP21 cpo np16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower currents equal
@@ -134,12 +134,12 @@ XMPOAB upo pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA
 XMPOB vdd cpo lpo vss sg13_hv_nmos w=2.5u l=0.5u ; level shift down for the PMOS output gate
 XMPOBS lpo ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
 XMPON vdd upo op vss sg13_hv_nmos w={os*30u} l=0.5u ; sources the load current, wide against its body effect
-XMPOP vss lpo op op sg13_hv_pmos w={os*80u} l=0.5u ; sinks the load current
+XMPOP vss lpo op op sg13_hv_pmos w={os*80u} l=0.5u ; about 2.7 times XMPON for the PMOS mobility, so it sinks what XMPON sources
 XCWOP op vss cparasitic c=30f ; wire estimate
 
 * Z- buffer
 XMN18 tn pb vdd vdd sg13_hv_pmos w={os*40u} l=2u ; as XMP18
-XMN16 nn16 zn tn tn sg13_hv_pmos w={os*20u} l=1u ; follower from Z-
+XMN16 nn16 zn tn tn sg13_hv_pmos w={os*20u} l=1u ; as XMP16, from Z-
 XMN17 cno on tn tn sg13_hv_pmos w={os*20u} l=1u ; follower from O-, matched to the one from Z-
 XMN20 nn16 nn16 vss vss sg13_hv_nmos w={os*4u} l=2u ; as XMP20
 XMN21 cno nn16 vss vss sg13_hv_nmos w={os*4u} l=2u ; as XMP21
