@@ -18,7 +18,7 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 | pin | direction | value |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, vss is the substrate |
-| inp, inn | input | up to 400 mVpp differential about 1.2 V. Each leg is loaded by about 1/(k G), 3.5 kohm at ff to 9.8 kohm at ss_hot (k of 6.01 and 2.17 in the servo bench of the CI run of 663e996, G = 47 uS) |
+| inp, inn | input | up to 400 mVpp differential about 1.2 V. Each leg is loaded by about 1/(k G), 3.5 kohm at ff to 9.8 kohm at ss_hot (k of 6.01 and 2.17 in the servo bench of the CI run of f47ee6e, G = 47 uS) |
 | outp, outn | output | low-pass, differential about vcm, drives 5 pF on each |
 | bpp, bpn | output | band-pass, differential about vcm, for test, 1 pF at most on each |
 | vcm | input | 1.2 V signal common mode |
@@ -29,7 +29,7 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 ## Results
 
 <!-- results: written by tools/results.tcl -->
-Figures from `signoff run signoff/redtow.toml` on commit 663e996 (CI, 18 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late and overload decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
+Figures from `signoff run signoff/redtow.toml` on commit f47ee6e (CI, 18 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late and overload decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Figures from `signoff run signoff/redtow.toml` on commit 663e996 (CI, 18 min for
 | phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.295 | deg | ss | 77.295 | 83.119 | met on the schematic |
 <!-- end of results -->
 
-Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS. The noise row at ff, 118.0 uV on the extracted core1, is 2 uV under the specification's 120 uV. The stretch noise row (80 uV) is met only at ss (77.8 uV), and the stretch THD row (-65 dBc) at every corner. The Verilog-A model agrees with the transistors within 0.18 to 0.20 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows: the stretch noise row, the X1 - X2 noise density of finding T1 and the start-up decks' run time (187 s at ff under the load of that run, against 2 minutes). `doc/failures.md` records each design failure with its cause and fix.
+Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS. The noise row at ff, 118.0 uV on the extracted core1, is 2 uV under the specification's 120 uV. The stretch noise row (80 uV) is met only at ss (77.8 uV), and the stretch THD row (-65 dBc) at every corner. The Verilog-A model agrees with the transistors within 0.18 to 0.20 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows: the stretch noise row, the X1 - X2 noise density of finding T1 and the start-up decks' run time (177 s at ff under the load of that run, against 2 minutes). `doc/failures.md` records each design failure with its cause and fix.
 
 The extracted core re-derives CpZ. In the CI run of 3c361b0, Magic's extraction of core1 adds 0.21 pF of wiring at Z1+ and 0.23 pF at Z1-, so CpZ is about 12.45 pF against 12.25 pF in the DCVC alone (`signoff sim` of dcvc1 at tt on 9ce3b78), and eight 107 um cap_cmim units (137.5 pF) leave each Z node at 150.0 pF. C-hat is therefore unchanged. The wire estimates of the schematic core1, used by the thd and margin benches, now carry the extracted wiring.
 
@@ -101,7 +101,7 @@ Compare the filter on the Verilog-A DCVC (model/dcvc.va) with the same filter on
 make model CORNER=ss
 ```
 
-It compiles the model with OpenVAF, characterises both DCVCs at that corner with benches/dcvc1.sp and benches/dcvc2.sp, runs the biquad on both and prints err_db, the largest |H| difference from 100 Hz to 300 kHz. The same steps took at most 103 s at one corner (ss) as the model bench of the CI run of 663e996. The model is the DCVC paper's equations 36 to 39 (Section 6) for each Z output, with Zx, R_Z, CpZ, the buffer output resistance and a first-order Z common-mode loop. Its poles sit on internal RC nodes, because OpenVAF handles only continuous-time equations. The common-mode loop's gain and pole are fixed values, not characterised, because the differential response does not depend on them.
+It compiles the model with OpenVAF, characterises both DCVCs at that corner with benches/dcvc1.sp and benches/dcvc2.sp, runs the biquad on both and prints err_db, the largest |H| difference from 100 Hz to 300 kHz. The same steps took at most 98 s at one corner (ss) as the model bench of the CI run of f47ee6e. The model is the DCVC paper's equations 36 to 39 (Section 6) for each Z output, with Zx, R_Z, CpZ, the buffer output resistance and a first-order Z common-mode loop. Its poles sit on internal RC nodes, because OpenVAF handles only continuous-time equations. The common-mode loop's gain and pole are fixed values, not characterised, because the differential response does not depend on them.
 
 Map f0 over every trim code on the Verilog-A DCVC model:
 
@@ -117,7 +117,7 @@ Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signo
 make datasheet
 ```
 
-Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which took 16.3 minutes on 8 cores in the CI run of 663e996. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time. On f451ac7 each corner took 58 to 81 s, as doc/plots.txt records. This needs gnuplot (the Debian package gnuplot-nox):
+Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which took 16.4 minutes on 8 cores in the CI run of f47ee6e. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time. On f451ac7 each corner took 58 to 81 s, as doc/plots.txt records. This needs gnuplot (the Debian package gnuplot-nox):
 
 ```
 make plots
