@@ -56,10 +56,15 @@ proc bench::deck {options body overrides code} {
     lappend lines {*}$overrides
     set defined ""
     if {[dict get $options netlist] ne ""} {
-        lappend lines ".include \"[dict get $options netlist]\""
         set fh [open [dict get $options netlist]]
-        set defined [string tolower [read $fh]]
+        set text [simlib::once [read $fh]]
         close $fh
+        set cells [file join [dict get $options dir] cells_once.spice]
+        set fh [open $cells w]
+        puts $fh $text
+        close $fh
+        lappend lines ".include \"$cells\""
+        set defined [string tolower $text]
     } else {
         foreach cell $leaves {
             set path [file join $root circuits $cell.spice]

@@ -271,4 +271,54 @@ proc simlib::setup {options folder} {
     return $options
 }
 
+# Keep the first definition of each subcircuit and drop later copies that are the same.
+# signoff writes a parent cell's children with it and again as cells of their own, and
+# ngspice warns of each copy; a later copy that differs is an error, because ngspice
+# would simulate the first one without a word.
+proc simlib::once {text} {
+    set kept {}
+    set seen [dict create]
+    set inside ""
+    set block {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$inside eq ""} {
+            if {$first eq ".subckt"} {
+                if {[llength $words] < 2} {
+                    error "line $number has a .subckt with no name"
+                }
+                set inside [string tolower [lindex $words 1]]
+                set block [list $line]
+            } elseif {$first eq ".ends"} {
+                error "line $number has an .ends outside any .subckt"
+            } else {
+                lappend kept $line
+            }
+            continue
+        }
+        lappend block $line
+        if {$first eq ".subckt"} {
+            error "line $number opens .subckt [lindex $words 1] inside $inside"
+        }
+        if {$first ne ".ends"} {
+            continue
+        }
+        set body [string tolower [join [lmap row $block {join [regexp -all -inline {\S+} $row]}] \n]]
+        if {![dict exists $seen $inside]} {
+            dict set seen $inside $body
+            lappend kept {*}$block
+        } elseif {[dict get $seen $inside] ne $body} {
+            error "subcircuit $inside is defined twice, in different ways"
+        }
+        set inside ""
+    }
+    if {$inside ne ""} {
+        error ".subckt $inside has no .ends"
+    }
+    return [join $kept \n]
+}
+
 package provide simlib 1.0
