@@ -61,16 +61,21 @@ trim-map:
 	tclsh tools/trim_map.tcl
 
 SIGNOFF_RUN = build/signoff/redtow
+LAYOUT_RUN = build/signoff/core1
 
 # doc/datasheet.md from the last sign-off run and the committed plots
-datasheet: $(SIGNOFF_RUN)/report.json
-	tclsh tools/datasheet.tcl --run $(SIGNOFF_RUN)
+datasheet: $(SIGNOFF_RUN)/report.json $(LAYOUT_RUN)/report.json
+	tclsh tools/datasheet.tcl --run $(SIGNOFF_RUN) --layout $(LAYOUT_RUN)
 
 # A clone has no run yet, so the first datasheet waits about 18 minutes for one.
 # A run that ends in SIGNOFF FAIL still writes its report, and the datasheet says so.
 $(SIGNOFF_RUN)/report.json:
 	$(MAKE) layout build/layout/core1_lvs.spice
 	signoff run signoff/redtow.toml || test -f $@
+
+$(LAYOUT_RUN)/report.json:
+	$(MAKE) layout build/layout/core1_lvs.spice
+	signoff run signoff/core1.toml || test -f $@
 
 # the datasheet plots from every corner's ac, noise and thd runs on the schematic, four corners at a time
 plots:

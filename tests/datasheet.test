@@ -40,7 +40,7 @@ proc generate {run {doc ""}} {
     if {$doc eq ""} {
         set doc [file join $cases doc]
     }
-    datasheet::generate [dict create run $run doc $doc base $root \
+    datasheet::generate [dict create run $run doc $doc base $root layout [file join $cases core1] \
         configuration [file join $cases redtow.toml] \
         readmeFile [file join $root README.md] \
         template [file join $root doc datasheet.md.in]]
@@ -307,5 +307,39 @@ test datasheet-trim-3 {trim map: a garbled row fails} -body {
 test datasheet-trim-4 {trim map: a missing file fails} -body {
     datasheet::trimMap [file join $cases no_trim_map.csv]
 } -returnCodes error -match glob -result {*}
+
+test datasheet-6.1 {core1 area from its own run, in um2 and mm2} -body {
+    set text [datasheet::layoutText [file join $cases core1]]
+    list [string match "core1 covers 270620 um2 (0.271 mm2), as the LVS check of*" $text] \
+        [string match "*ended in SIGNOFF PASS." $text]
+} -result {1 1}
+
+test datasheet-6.2 {core1 run missing} -body {
+    datasheet::layoutText [file join $scratch nowhere]
+} -returnCodes error -match glob -result "sign-off report */report.json is missing or unreadable"
+
+test datasheet-6.3 {a run of another configuration} -body {
+    datasheet::layoutText [file join $cases redtow]
+} -returnCodes error -match glob -result "*is a run of redtow, not core1"
+
+test datasheet-6.4 {core1 run without an area} -setup {
+    file delete -force $scratch
+    file mkdir [file join $scratch core1]
+    set fh [open [file join $scratch core1 report.json] w]
+    puts $fh {{"version": "1.6c", "name": "core1", "verdict": "FAIL", "figures": {"core1.wiring_fF": 10.0}}}
+    close $fh
+} -body {
+    datasheet::layoutText [file join $scratch core1]
+} -returnCodes error -match glob -result "*gives no core1.area_um2"
+
+test datasheet-6.5 {garbled area} -setup {
+    file delete -force $scratch
+    file mkdir [file join $scratch core1]
+    set fh [open [file join $scratch core1 report.json] w]
+    puts $fh {{"version": "1.6c", "name": "core1", "verdict": "PASS", "figures": {"core1.area_um2": "wide"}}}
+    close $fh
+} -body {
+    datasheet::layoutText [file join $scratch core1]
+} -returnCodes error -match glob -result "*gives a core1.area_um2 of 'wide'"
 
 cleanupTests

@@ -566,6 +566,26 @@ proc datasheet::trimText {doc} {
     return [string trimright $text \n]
 }
 
+# Describe core1's drawn area from its own sign-off run
+proc datasheet::layoutText {run} {
+    set report [report [file join $run report.json]]
+    if {[dict get $report name] ne "core1"} {
+        error "[file join $run report.json] is a run of [dict get $report name], not core1"
+    }
+    set figures [expr {[dict exists $report figures] ? [dict get $report figures] : {}}]
+    if {![dict exists $figures core1.area_um2]} {
+        error "[file join $run report.json] gives no core1.area_um2"
+    }
+    set area [dict get $figures core1.area_um2]
+    if {![string is double -strict $area] || $area <= 0} {
+        error "[file join $run report.json] gives a core1.area_um2 of '$area'"
+    }
+    set identity [runName $report]
+    set text "core1 covers [format %.0f $area] um2 ([format %.3f [expr {$area / 1e6}]] mm2), as the LVS check of `signoff run signoff/core1.toml` gives it for the run of [dict get $identity label]"
+    append text ", which ended in SIGNOFF [dict get $report verdict]."
+    return $text
+}
+
 proc datasheet::generate {options} {
     dict with options {}
     set report [report [file join $run report.json]]
@@ -580,7 +600,7 @@ proc datasheet::generate {options} {
     set fills [list @DESCRIPTION@ $description @PINS@ $pins @RUN@ [dict get $identity text] \
         @CORNERS@ [cornerText [dict get $config corners]] @TABLE@ [tableText $rows] \
         @OPEN@ [openText $rows] @PLOTS@ [plotsText [plots [file join $doc plots.txt]] $doc] \
-        @TRIM@ [trimText $doc]]
+        @TRIM@ [trimText $doc] @LAYOUT@ [layoutText $layout]]
     foreach {marker value} $fills {
         if {[string first $marker $text] < 0} {
             error "template $template has no $marker"
@@ -597,6 +617,7 @@ proc datasheet::generate {options} {
 proc datasheet::main {argv} {
     variable root
     set options [dict create run [file join $root build signoff redtow] \
+        layout [file join $root build signoff core1] \
         out [file join $root doc datasheet.md] \
         configuration [file join $root signoff redtow.toml] base $root \
         readmeFile [file join $root README.md] \
@@ -604,8 +625,9 @@ proc datasheet::main {argv} {
     foreach {key value} $argv {
         switch -- $key {
             --run { dict set options run [file normalize $value] }
+            --layout { dict set options layout [file normalize $value] }
             --out { dict set options out [file normalize $value] }
-            default { error "usage: datasheet.tcl ?--run FOLDER? ?--out FILE?" }
+            default { error "usage: datasheet.tcl ?--run FOLDER? ?--layout FOLDER? ?--out FILE?" }
         }
     }
     puts "datasheet: reading [dict get $options run]"

@@ -66,7 +66,19 @@ The extracted core re-derives CpZ. In the CI run of 3c361b0, Magic's extraction 
 
 ## Using it
 
-You need ngspice 45, tclsh 8.6 with tcllib, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command. The project needs `signoff` as a tool: it judges every row of the specification, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
+The project needs these tools. The `signoff` command judges every row of the specification, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
+
+| tool | used by | how it is installed |
+|---|---|---|
+| ngspice 45 | every bench | built from its source release with OSDI support (`--enable-osdi`) |
+| Tcl 8.6 with tcllib and tcltest | scripts, measurement helpers, tests | Debian packages tcl8.6 and tcllib (`.ci/run` installs them) |
+| the IHP SG13G2 kit | every simulation and the layout | IHP-Open-PDK, with `$PDK_ROOT` set to the folder that holds `ihp-sg13g2` |
+| signoff 1.6 | `make test`, `make lvs`, `make pex`, `make datasheet` | the project's sign-off command, on the PATH |
+| Magic 8.3 | `make layout`, extraction | built from its source release |
+| Netgen 1.5 | LVS | built from its source release |
+| KLayout, and a `$PYTHON_EXE` with the klayout module | DRC, the layout's resistor marks and picture | KLayout 0.30 and the PyPI package klayout |
+| OpenVAF | `make model`, `make trim-map` | OpenVAF-reloaded, built from its source |
+| gnuplot | `make plots` only | Debian package gnuplot-nox |
 
 Run the whole filter on transistors at one corner (AC response, .noise and a 10 kHz sine transient):
 
@@ -83,7 +95,7 @@ Run the tests and the sign-off, as CI does:
 make test
 ```
 
-This runs the tcltest suite of the measurement helpers, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. CI also needs Magic, Netgen, KLayout and a `$PYTHON_EXE` with the klayout module.
+This runs the tcltest suite of the measurement helpers, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 Draw, check and extract the core (DCVC1 with the quads Q1 and Q3), which signoff/core1.toml signs off alone:
 
@@ -117,7 +129,7 @@ Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signo
 make datasheet
 ```
 
-Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which took 16.4 minutes on 8 cores in the CI run of f47ee6e. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time. On f451ac7 each corner took 58 to 81 s, as doc/plots.txt records. This needs gnuplot (the Debian package gnuplot-nox):
+Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which took 16.4 minutes on 8 cores in the CI run of f47ee6e. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time. On f451ac7 each corner took 58 to 81 s, as doc/plots.txt records.:
 
 ```
 make plots
