@@ -17,4 +17,8 @@ XM6 x2 vb p vss sg13_hv_nmos w=0.9u l=3u ; unit device, repeated for its own mis
 XM7 x1 vb n vss sg13_hv_nmos w=0.9u l=3u ; two units a position give G/2, so the refbufs source half the quad current
 XM8 x1 vb n vss sg13_hv_nmos w=0.9u l=3u ; unit device, repeated for its own mismatch draw
 
+* Clamp the X pair
+XM9 x1 x1 n vss sg13_hv_nmos w=1u l=2u ; holds x1 a threshold above n when vref is absent and the DAC has no other path
+XM10 p p x2 vss sg13_hv_nmos w=1u l=2u ; mirror of XM9, so the leakage of the pair stays balanced
+
 .ends replica

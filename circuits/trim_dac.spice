@@ -37,16 +37,30 @@ XM30 sum ib vss vss sg13_hv_nmos w=1.2u l=14u ; fixed cell
 XM31 sum ib vss vss sg13_hv_nmos w=1.2u l=85u ; 0.17 of a cell by its length
 
 * Weight the bits
-XM32 d3 ib vss vss sg13_hv_nmos w=1.2u l=14u ; bit 3, one cell, 8 LSB
-XM33 d2 ib vss vss sg13_hv_nmos w=1.2u l=28u ; bit 2, twice the cell length
-XM34 d1 ib vss vss sg13_hv_nmos w=1.2u l=56u ; bit 1
-XM35 d0 ib vss vss sg13_hv_nmos w=1.2u l=112u ; bit 0, one LSB of 2.1 percent
+XM32 sum ib d3 vss sg13_hv_nmos w=1.2u l=14u ; bit 3, one cell, 8 LSB
+XM33 sum ib d2 vss sg13_hv_nmos w=1.2u l=28u ; bit 2, twice the cell length
+XM34 sum ib d1 vss sg13_hv_nmos w=1.2u l=56u ; bit 1
+XM35 sum ib d0 vss sg13_hv_nmos w=1.2u l=112u ; bit 0, one LSB of 2.1 percent
 
-* Switch the bits
-XM36 sum t3 d3 vss sg13_hv_nmos w=2u l=1u ; on at vdd, a few mV across at these currents
-XM37 sum t2 d2 vss sg13_hv_nmos w=2u l=1u ; bit 2 switch
-XM38 sum t1 d1 vss sg13_hv_nmos w=2u l=1u ; bit 1 switch
-XM39 sum t0 d0 vss sg13_hv_nmos w=2u l=1u ; bit 0 switch
+* Limit the trim pins
+XM45 lim lim vdd vdd sg13_hv_pmos w=2u l=1u ; diode at tens of nA sits 0.47 to 0.63 V below vdd, so a pass gate sees at most 3.1 V
+XM46 k1 k1 lim lim sg13_hv_pmos w=1u l=40u ; long diode takes its share of the rest of the supply
+XM47 k3 k3 k1 k1 sg13_hv_pmos w=1u l=40u ; stack unit
+XM48 k3 k3 vss vss sg13_hv_nmos w=1u l=40u ; stack foot, gate for the pull-downs
+XM49 g3 lim t3 vss sg13_hv_nmos w=1u l=1u ; passes 0 V and stops a high pin a threshold below lim
+XM50 g2 lim t2 vss sg13_hv_nmos w=1u l=1u ; bit 2 pass device
+XM51 g1 lim t1 vss sg13_hv_nmos w=1u l=1u ; bit 1 pass device
+XM52 g0 lim t0 vss sg13_hv_nmos w=1u l=1u ; bit 0 pass device
+XM53 g3 k3 vss vss sg13_hv_nmos w=1u l=40u ; copies the stack current, so a high pin cannot float g3 up to vdd on subthreshold current
+XM54 g2 k3 vss vss sg13_hv_nmos w=1u l=40u ; bit 2 pull-down
+XM55 g1 k3 vss vss sg13_hv_nmos w=1u l=40u ; bit 1 pull-down
+XM56 g0 k3 vss vss sg13_hv_nmos w=1u l=40u ; bit 0 pull-down
+
+* Switch the bits at their sources
+XM36 d3 g3 vss vss sg13_hv_nmos w=20u l=1u ; on at the limited gate level, its drop is small against 1/gm of the cell
+XM37 d2 g2 vss vss sg13_hv_nmos w=20u l=1u ; bit 2 switch
+XM38 d1 g1 vss vss sg13_hv_nmos w=20u l=1u ; bit 1 switch
+XM39 d0 g0 vss vss sg13_hv_nmos w=20u l=1u ; bit 0 switch
 
 * Source into isrc
 XM40 sum sum vdd vdd sg13_hv_pmos w=8u l=30u ; diode takes the summed current, long for low channel-length error
