@@ -42,22 +42,24 @@ XM33 sum ib d2 vss sg13_hv_nmos w=1.2u l=28u ; bit 2, twice the cell length
 XM34 sum ib d1 vss sg13_hv_nmos w=1.2u l=56u ; bit 1
 XM35 sum ib d0 vss sg13_hv_nmos w=1.2u l=112u ; bit 0, one LSB of 2.1 percent
 
-* Limit the trim pins
-XM45 lim lim vdd vdd sg13_hv_pmos w=2u l=1u ; diode at tens of nA sits 0.47 to 0.63 V below vdd, so a pass gate sees at most 3.1 V
-XM46 k1 k1 lim lim sg13_hv_pmos w=1u l=40u ; long diode takes its share of the rest of the supply
-XM47 k3 k3 k1 k1 sg13_hv_pmos w=1u l=40u ; stack unit
-XM48 k3 k3 vss vss sg13_hv_nmos w=1u l=40u ; stack foot, gate for the pull-downs
-XM49 g3 lim t3 vss sg13_hv_nmos w=1u l=1u ; passes 0 V and stops a high pin a threshold below lim
+* Bias the trim limiter
+XM45 lim lim vdd vdd sg13_hv_pmos w=2u l=1u ; wide diode at 3 to 110 nA sits 0.48 to 0.65 V below vdd, so a pass gate sees at most 3.12 V at 3.6 V
+XM46 k1 k1 lim lim sg13_hv_pmos w=1u l=40u ; long diodes take the rest of the supply and set the stack current
+XM47 k2 k2 k1 k1 sg13_hv_pmos w=1u l=40u ; stack unit
+XM48 k2 k2 vss vss sg13_hv_nmos w=1u l=40u ; stack foot, gate of the pull-downs
+
+* Pass the trim pins
+XM49 g3 lim t3 vss sg13_hv_nmos w=1u l=1u ; passes 0 V and stops a high pin a threshold below lim, at 1.4 to 2.2 V
 XM50 g2 lim t2 vss sg13_hv_nmos w=1u l=1u ; bit 2 pass device
 XM51 g1 lim t1 vss sg13_hv_nmos w=1u l=1u ; bit 1 pass device
 XM52 g0 lim t0 vss sg13_hv_nmos w=1u l=1u ; bit 0 pass device
-XM53 g3 k3 vss vss sg13_hv_nmos w=1u l=40u ; copies the stack current, so a high pin cannot float g3 up to vdd on subthreshold current
-XM54 g2 k3 vss vss sg13_hv_nmos w=1u l=40u ; bit 2 pull-down
-XM55 g1 k3 vss vss sg13_hv_nmos w=1u l=40u ; bit 1 pull-down
-XM56 g0 k3 vss vss sg13_hv_nmos w=1u l=40u ; bit 0 pull-down
+XM53 g3 k2 vss vss sg13_hv_nmos w=1u l=40u ; copy of the stack current, without which subthreshold current floats g3 up to vdd - 0.2 V
+XM54 g2 k2 vss vss sg13_hv_nmos w=1u l=40u ; bit 2 pull-down
+XM55 g1 k2 vss vss sg13_hv_nmos w=1u l=40u ; bit 1 pull-down
+XM56 g0 k2 vss vss sg13_hv_nmos w=1u l=40u ; bit 0 pull-down
 
 * Switch the bits at their sources
-XM36 d3 g3 vss vss sg13_hv_nmos w=20u l=1u ; on at the limited gate level, its drop is small against 1/gm of the cell
+XM36 d3 g3 vss vss sg13_hv_nmos w=20u l=1u ; at the source, where the limited gate level turns it on. Its 0.2 mV drop costs bit 3 under 0.1 % of its current
 XM37 d2 g2 vss vss sg13_hv_nmos w=20u l=1u ; bit 2 switch
 XM38 d1 g1 vss vss sg13_hv_nmos w=20u l=1u ; bit 1 switch
 XM39 d0 g0 vss vss sg13_hv_nmos w=20u l=1u ; bit 0 switch
