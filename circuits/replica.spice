@@ -18,7 +18,7 @@ XM7 x1 vb n vss sg13_hv_nmos w=0.9u l=3u ; two units a position give G/2, so the
 XM8 x1 vb n vss sg13_hv_nmos w=0.9u l=3u ; unit device, repeated for its own mismatch draw
 
 * Clamp the X pair
-XM9 x1 x1 n vss sg13_hv_nmos w=1u l=2u ; holds x1 a threshold above n when vref is absent and the DAC has no other path
+XM9 x1 x1 n vss sg13_hv_nmos w=1u l=2u ; holds x1 near 1 V when vref is absent and the DAC has no other path. It has 0.1 V across it in operation and passes 0.3 pA at 0.4 V at ss and 105 C
 XM10 p p x2 vss sg13_hv_nmos w=1u l=2u ; mirror of XM9, so the leakage of the pair stays balanced
 
 .ends replica

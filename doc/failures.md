@@ -158,3 +158,6 @@ Each deck of the trim search solved a cold operating point of the extracted filt
 ## Looser time steps stopped the live start-up deck at ss
 To bring the start-up decks under 2 minutes at one corner, the railed-preset transients were run with reltol 3e-4, trtol 14 and a 2 us maximum step (38 to 42 % fewer Newton iterations at tt, settle times within 0.4 us), and then with trtol 14 and a 2 us step at reltol 1e-4. startup passed at ss both times (2.1 and 2.5 minutes with two runs at once), but startup_live at ss stopped with a time step too small in the preset with Va and every Z node high, at 69 us, in a smooth part of the settling where ibias stays at 1.1117 V. The decks keep reltol 1e-4, trtol 7 and a 1 us step, where all eight presets complete at every corner. A run at tt with every node written shows where the steps go: 418 of 1,002 time points fall in the 10 us supply ramp (17 ns median step), about 250 more fall between 40 and 66 us, where DCVC1's Z-side PMOS mirror gates (gp, gn) leave the rail near 51 us and ring (70 ns steps), and 230 follow at the 1 us maximum step. The start-up decks therefore stay over 2 minutes at one corner under CI load (189 s at ff, 167 s at ss in the CI run of 1693d23), and bench_time stays in signoff/pending after three attempts.
 
+
+## Trim switch gates floated up to vdd
+The first trim limiter passed each pin through an NMOS device whose gate sat on the PMOS diode stack, 0.48 to 0.65 V below vdd, and nothing else loaded the switch gate. With the pin high at ff, the pass device's subthreshold current lifted the gate to 3.38 V, 0.22 V below vdd, so the bit switch saw 3.38 V between gate and source. Each switch gate now has a pull-down that copies the stack current (3 to 110 nA), which holds it a threshold below the stack's top node, at 1.4 to 2.2 V.
