@@ -14,8 +14,8 @@
 * KLU, because Sparse runs the extracted core's coupling capacitors five times slower
 .options klu
 
-* only the nodes the settling test reads, which took 9 % off a preset at tt
-.save v(xdut.va) v(outp) v(outn) v(bpp) v(bpn) v(vcm)
+* only the nodes the settling and regulation tests read, which took 9 % off a preset at tt
+.save v(xdut.va) v(outp) v(outn) v(bpp) v(bpn) v(vcm) v(xdut.xservo.x1) v(xdut.xservo.x2)
 
 .control
 foreach a 0 1
@@ -29,6 +29,12 @@ foreach a 0 1
     let bad = (abs(v(xdut.va)-vaf) gt 2m) | off
     let settle_us = vecmax(bad*time)*1e6
     print settle_us
+    let servo = v(xdut.xservo.x1)-v(xdut.xservo.x2)
+    let servo_x = abs(servo[length(servo)-1])
+    echo "regulation: preset pva $a zset $s, replica X pair $&servo_x V apart at the end"
+    if servo_x gt 10m
+      echo "Error: preset pva $a zset $s is out of regulation at the end, replica X pair $&servo_x V apart against 10 mV"
+    end
     destroy
   end
 end
