@@ -1,14 +1,16 @@
 * Filter fixture
 * defaults a bench or the runner overrides
-.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n burst=0 tburst=200u
+.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n biasstart=1 tbias=0 burst=0 tburst=200u
 
 * supplies and bench references
-* start = 0 ramps the supply, bias and vcm from zero over tramp, and refstart = 0 ramps vref after tref.
+* start = 0 ramps the supply, bias and vcm from zero over tramp, refstart = 0 ramps vref after tref,
+* and biasstart = 0 ramps ibias after tbias.
 * Each DC value equals the ramp's value at zero, because ngspice takes the DC value for the transient's operating point.
+* The ibias ramp starts at its first point, which holds before it, so the default tbias = 0 gives the plain ramp.
 Vdd vdd 0 dc {vdd*start} pwl(0 {vdd*start} {tramp} {vdd})
 Vref vref 0 dc {1.8*refstart} pwl(0 {1.8*refstart} {tref} {1.8*refstart} {tref+tramp} 1.8)
 Vcm vcm 0 dc {vcm*start} pwl(0 {vcm*start} {tramp} {vcm})
-Ibias vdd ibias dc {10u*start} pwl(0 {10u*start} {tramp} 10u)
+Ibias vdd ibias dc {10u*start*biasstart} pwl({tbias} {10u*start*biasstart} {tbias+tramp} 10u)
 
 * static trim pins, code = 8 t3 + 4 t2 + 2 t1 + t0
 Vt0 t0 0 {vdd*(code-2*floor(code/2))}
