@@ -167,7 +167,7 @@ proc bench::choose {options} {
     return [dict get $found code]
 }
 
-# Measure one bench at the corner with the code held
+# Measure one bench at the corner with the code held, print its figures and return them
 proc bench::measure {options name code} {
     # offset powers up from zero in a transient, which a seed at full supply would not help
     if {$name ne "offset"} {
@@ -175,43 +175,160 @@ proc bench::measure {options name code} {
     }
     set values [simulate $options $name {} $code $name]
     set dir [dict get $options dir]
+    set figures [dict create]
     switch -- $name {
         ac {
             set dc [need $values dc_gain_db ac]
-            puts "f0_khz = [format %.4f [expr {[need $values f0 ac] / 1e3}]]"
-            puts "h_f0_db = [format %.4f [expr {[need $values hf0 ac] - $dc}]]"
-            puts "atten_1meg_db = [format %.3f [expr {$dc - [need $values h1meg ac]}]]"
-            puts "dc_gain_db = [format %.4f $dc]"
+            dict set figures f0_khz [format %.4f [expr {[need $values f0 ac] / 1e3}]]
+            dict set figures h_f0_db [format %.4f [expr {[need $values hf0 ac] - $dc}]]
+            dict set figures atten_1meg_db [format %.3f [expr {$dc - [need $values h1meg ac]}]]
+            dict set figures dc_gain_db [format %.4f $dc]
         }
         noise {
             set rms [noise::integrate [file join $dir noise.dat] 100 500e3]
-            puts "noise_uv = [format %.3f $rms]"
+            dict set figures noise_uv [format %.3f $rms]
         }
         thd {
             set result [thd::analyze [file join $dir thd.dat] 10e3 2]
-            puts "thd_dbc = [format %.3f [dict get $result thd_dbc]]"
-            puts "gain_10k_db = [format %.4f [dict get $result gain_db]]"
+            dict set figures thd_dbc [format %.3f [dict get $result thd_dbc]]
+            dict set figures gain_10k_db [format %.4f [dict get $result gain_db]]
         }
         offset {
-            puts "offset_mv = [format %.3f [need $values offset_mv offset]]"
+            dict set figures offset_mv [format %.3f [need $values offset_mv offset]]
         }
         margin {
-            puts "margin_mv = [format %.2f [expr {[need $values margin margin] * 1e3}]]"
+            dict set figures margin_mv [format %.2f [expr {[need $values margin margin] * 1e3}]]
         }
     }
+    dict for {figure value} $figures {
+        puts "$figure = $value"
+    }
+    return $figures
+}
+
+# Judge one figure against one row at a corner: met, missed, or why the row does not apply
+proc bench::verdict {row value corner} {
+    if {[dict exists $row corners] && $corner ni [dict get $row corners]} {
+        return "not judged, the row holds at [join [dict get $row corners] {, }] only"
+    }
+    if {[dict exists $row samples]} {
+        return "not judged, the row holds over [dict get $row samples] mismatch samples"
+    }
+    if {![string is double -strict $value]} {
+        error "figure [dict get $row figure] is '$value', not a number"
+    }
+    set met 1
+    if {[dict exists $row min] && $value < [dict get $row min]} {
+        set met 0
+    }
+    if {[dict exists $row max] && $value > [dict get $row max]} {
+        set met 0
+    }
+    set word [expr {$met ? "met" : "missed"}]
+    if {[dict exists $row stretch] && [dict get $row stretch]} {
+        append word " (stretch)"
+    }
+    return $word
+}
+
+# Word a row's limit, such as 'at least 95, at most 105 kHz'
+proc bench::limit {row} {
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts "at least [dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "at most [dict get $row max]"
+    }
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    return "[join $parts {, }]$unit"
+}
+
+# Set each figure beside the rows that judge it: lines of {figure value limit row verdict}
+proc bench::verdicts {figures rows corner} {
+    set lines {}
+    dict for {figure value} $figures {
+        set judged 0
+        foreach row $rows {
+            if {[dict get $row figure] ne $figure} {
+                continue
+            }
+            lappend lines [list $figure $value [limit $row] [dict get $row name] [verdict $row $value $corner]]
+            set judged 1
+        }
+        if {!$judged} {
+            lappend lines [list $figure $value "" "" "no row"]
+        }
+    }
+    return $lines
+}
+
+# Print the corner and the netlist a run simulates
+proc bench::describe {options code} {
+    variable root
+    variable leaves
+    variable parents
+    set name [dict get $options corner]
+    set corner [simlib::corner $name]
+    set extra {}
+    foreach key {res cap hbt} {
+        lappend extra "$key [dict get $corner $key]"
+    }
+    puts "corner $name: process [dict get $corner process], vdd [dict get $corner vdd] V, [dict get $corner temp] C ([join $extra {, }])"
+    if {[dict get $options netlist] ne ""} {
+        puts "netlist: [dict get $options netlist]"
+    } else {
+        set files {}
+        foreach cell [concat $leaves $parents] {
+            if {[dict exists $options swap $cell]} {
+                lappend files [dict get $options swap $cell]
+            } else {
+                lappend files circuits/$cell.spice
+            }
+        }
+        puts "netlist: schematic transistors with their wire estimates, [join $files {, }]"
+    }
+    puts "decks and logs: [dict get $options dir]"
+    puts "trim code: $code (t3 t2 t1 t0 = [format %04b $code])"
 }
 
 proc bench::main {argv} {
     set options [setup $argv]
     set name [dict get $options name]
+    if {$name ne "sim"} {
+        measure $options $name [choose $options]
+        return
+    }
+
+    # Read the limits first, so that a bad file stops the run before any simulation
+    set rows [simlib::limits]
     set code [choose $options]
-    if {$name eq "sim"} {
-        foreach name {ac noise thd} {
-            puts "running $name at [dict get $options corner]"
-            measure [dict replace $options name $name] $name $code
+    describe $options $code
+    set figures [dict create]
+    foreach bench {ac noise thd} {
+        puts "running $bench at [dict get $options corner]"
+        dict for {figure value} [measure [dict replace $options name $bench] $bench $code] {
+            dict set figures $bench.$figure $value
         }
+    }
+
+    # Print every figure beside the specification's limit
+    set corner [dict get $options corner]
+    puts "\nfigures at $corner against [file join signoff redtow.limits.toml], trim code $code:"
+    set format "%-18s %10s  %-32s %-14s %s"
+    puts [format $format figure value limit row verdict]
+    set missed {}
+    foreach line [verdicts $figures $rows $corner] {
+        lassign $line figure value limit row word
+        puts [format $format $figure $value [expr {$limit eq "" ? "-" : $limit}] [expr {$row eq "" ? "-" : $row}] $word]
+        if {$word eq "missed"} {
+            lappend missed $row
+        }
+    }
+    if {[llength $missed]} {
+        puts "missed at $corner: [join $missed {, }]"
     } else {
-        measure $options $name $code
+        puts "every row that holds at $corner is met"
     }
 }
 

@@ -44,6 +44,75 @@ proc simlib::corners {{path ""}} {
     return $corners
 }
 
+# Read the specification rows of the limits file as a list of dicts
+# Every line must be a table header, a key = value pair, a comment or blank, so a garbled file fails.
+proc simlib::limits {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root signoff redtow.limits.toml]
+    }
+    if {![file readable $path]} {
+        error "limits file $path is missing"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set rows {}
+    set current ""
+    set number 0
+    foreach line [concat [split $text \n] {{[[end]]}}] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+            if {$current ne ""} {
+                lappend rows [row $current $path]
+            }
+            set current [expr {$table eq "spec" ? [dict create line $number] : ""}]
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(\S.*)$} $line -> key value]} {
+            error "$path line $number is not a table or 'key = value': '$line'"
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {[regexp {^"([^"]*)"$} $value -> word]} {
+            set value $word
+        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+            set value [lmap item [split $items ,] {string trim [string trim $item] {"}}]
+        } elseif {$value in {true false}} {
+            set value [expr {$value eq "true"}]
+        } elseif {![string is double -strict $value]} {
+            error "$path line $number has a value that is not a string, list, truth or number: '$line'"
+        }
+        dict set current $key $value
+    }
+    if {![llength $rows]} {
+        error "$path holds no \[\[spec\]\] row"
+    }
+    return $rows
+}
+
+proc simlib::row {row path} {
+    foreach key {name figure} {
+        if {![dict exists $row $key]} {
+            error "$path has a \[\[spec\]\] row without $key at line [dict get $row line]"
+        }
+    }
+    if {![dict exists $row min] && ![dict exists $row max]} {
+        error "$path row [dict get $row name] has neither min nor max"
+    }
+    foreach key {min max} {
+        if {[dict exists $row $key] && ![string is double -strict [dict get $row $key]]} {
+            error "$path row [dict get $row name] has $key '[dict get $row $key]', not a number"
+        }
+    }
+    return $row
+}
+
 proc simlib::corner {name} {
     set corners [corners]
     if {![dict exists $corners $name]} {
