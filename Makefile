@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test unit signoff layout lvs pex model trim-map datasheet plots clean
 
-# whole filter on transistors: AC, .noise and the 10 kHz transient
+# whole filter on schematic transistors: AC, .noise and the 10 kHz transient, each figure beside its limit
 sim:
 	@tclsh tools/bench.tcl sim --corner $(CORNER) $(if $(TRIM),--trim $(TRIM))
 

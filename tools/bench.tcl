@@ -264,8 +264,7 @@ proc bench::verdicts {figures rows corner} {
 }
 
 # Print the corner and the netlist a run simulates
-proc bench::describe {options code} {
-    variable root
+proc bench::describe {options} {
     variable leaves
     variable parents
     set name [dict get $options corner]
@@ -289,7 +288,6 @@ proc bench::describe {options code} {
         puts "netlist: schematic transistors with their wire estimates, [join $files {, }]"
     }
     puts "decks and logs: [dict get $options dir]"
-    puts "trim code: $code (t3 t2 t1 t0 = [format %04b $code])"
 }
 
 proc bench::main {argv} {
@@ -302,8 +300,9 @@ proc bench::main {argv} {
 
     # Read the limits first, so that a bad file stops the run before any simulation
     set rows [simlib::limits]
+    describe $options
     set code [choose $options]
-    describe $options $code
+    puts "trim code: $code (t3 t2 t1 t0 [format %04b $code])"
     set figures [dict create]
     foreach bench {ac noise thd} {
         puts "running $bench at [dict get $options corner]"
