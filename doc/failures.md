@@ -158,3 +158,9 @@ Each deck of the trim search solved a cold operating point of the extracted filt
 ## Looser time steps stopped the live start-up deck at ss
 To bring the start-up decks under 2 minutes at one corner, the railed-preset transients were run with reltol 3e-4, trtol 14 and a 2 us maximum step (38 to 42 % fewer Newton iterations at tt, settle times within 0.4 us), and then with trtol 14 and a 2 us step at reltol 1e-4. startup passed at ss both times (2.1 and 2.5 minutes with two runs at once), but startup_live at ss stopped with a time step too small in the preset with Va and every Z node high, at 69 us, in a smooth part of the settling where ibias stays at 1.1117 V. The decks keep reltol 1e-4, trtol 7 and a 1 us step, where all eight presets complete at every corner. A run at tt with every node written shows where the steps go: 418 of 1,002 time points fall in the 10 us supply ramp (17 ns median step), about 250 more fall between 40 and 66 us, where DCVC1's Z-side PMOS mirror gates (gp, gn) leave the rail near 51 us and ring (70 ns steps), and 230 follow at the 1 us maximum step. The start-up decks therefore stay over 2 minutes at one corner under CI load (189 s at ff, 167 s at ss in the CI run of 1693d23), and bench_time stays in signoff/pending after three attempts.
 
+
+## Gate oxide over its rating at 3.6 V
+The oxide bench reads the largest |Vgs| or |Vgd| of every kit MOS from the node voltages and the flat netlist. In the settled state at ff it gives 3.52 V at the rescue followers of both DCVCs (XMX1A, XMX2A, XMX1B and XMX2B, and their extracted twins in core1), whose gates sit near 80 mV at gq1 and gq2 with their drains on vdd. With vref absent, the servo drives Va to vss and the trim DAC lifts the replica's x1 to vdd, so the servo OTA's input devices (XM11 to XM14) see the whole supply, 3.60 V at ff. Both rows fail at ff, and the vref-absent row is met at tt only because the supply there is 3.3 V. The fix, set out in the Redtow architecture (section Device ratings), keeps every gate off the rail opposite its drain and source, and clamps the replica's X pair or holds the trim DAC off until Vb is up.
+
+## Late ibias stopped at ss
+The first ibias_late deck used the 2 us maximum step of the vref_late deck and stopped at ss with a time step too small at the ibias pin, 53 us after ibias arrived, while the pin sat still at 1.1117 V, as in the live start-up deck before. With the 1 us maximum step of the start-up decks it completes at every corner.
