@@ -161,3 +161,9 @@ To bring the start-up decks under 2 minutes at one corner, the railed-preset tra
 
 ## Trim switch gates floated up to vdd
 The first trim limiter passed each pin through an NMOS device whose gate sat on the PMOS diode stack, 0.48 to 0.65 V below vdd, and nothing else loaded the switch gate. With the pin high at ff, the pass device's subthreshold current lifted the gate to 3.38 V, 0.22 V below vdd, so the bit switch saw 3.38 V between gate and source. Each switch gate now has a pull-down that copies the stack current (3 to 110 nA), which holds it a threshold below the stack's top node, at 1.4 to 2.2 V.
+
+## Gate oxide over its rating at 3.6 V
+The oxide bench reads the largest |Vgs| or |Vgd| of every kit MOS from the node voltages and the flat netlist. In the settled state at ff it gives 3.52 V at the rescue followers of both DCVCs (XMX1A, XMX2A, XMX1B and XMX2B, and their extracted twins in core1), whose gates sit near 80 mV at gq1 and gq2 with their drains on vdd. With vref absent, the servo drives Va to vss and the trim DAC lifts the replica's x1 to vdd, so the servo OTA's input devices (XM11 to XM14) see the whole supply, 3.60 V at ff. Both rows fail at ff, and the vref-absent row is met at tt only because the supply there is 3.3 V. The fix, set out in the Redtow architecture (section Device ratings), keeps every gate off the rail opposite its drain and source, and clamps the replica's X pair or holds the trim DAC off until Vb is up.
+
+## Late ibias stopped at ss
+The first ibias_late deck used the 2 us maximum step of the vref_late deck and stopped at ss with a time step too small at the ibias pin, 53 us after ibias arrived, while the pin sat still at 1.1117 V, as in the live start-up deck before. With the 1 us maximum step of the start-up decks it completes at every corner.
