@@ -13,10 +13,11 @@ Vcm vcm 0 dc {vcm*start} pwl(0 {vcm*start} {tramp} {vcm})
 Ibias vdd ibias dc {10u*start*biasstart} pwl({tbias} {10u*start*biasstart} {tbias+tramp} 10u)
 
 * static trim pins, code = 8 t3 + 4 t2 + 2 t1 + t0
-Vt0 t0 0 {vdd*(code-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+* A high pin is tied to vdd, so it ramps with the supply.
+Vt0 t0 0 dc {vdd*start*(code-2*floor(code/2))} pwl(0 {vdd*start*(code-2*floor(code/2))} {tramp} {vdd*(code-2*floor(code/2))})
+Vt1 t1 0 dc {vdd*start*(floor(code/2)-2*floor(code/4))} pwl(0 {vdd*start*(floor(code/2)-2*floor(code/4))} {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
+Vt2 t2 0 dc {vdd*start*(floor(code/4)-2*floor(code/8))} pwl(0 {vdd*start*(floor(code/4)-2*floor(code/8))} {tramp} {vdd*(floor(code/4)-2*floor(code/8))})
+Vt3 t3 0 dc {vdd*start*(floor(code/8)-2*floor(code/16))} pwl(0 {vdd*start*(floor(code/8)-2*floor(code/16))} {tramp} {vdd*(floor(code/8)-2*floor(code/16))})
 
 * differential input, 100 ohm a leg, with an overload burst of burst volts a leg until tburst
 * The burst ends in a 100 ns ramp, because a step edge stopped the extracted core at ff with a time step too small.
