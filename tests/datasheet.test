@@ -342,4 +342,31 @@ test datasheet-6.5 {garbled area} -setup {
     datasheet::layoutText [file join $scratch core1]
 } -returnCodes error -match glob -result "*gives a core1.area_um2 of 'wide'"
 
+test datasheet-7.1 {rows tabulated at every corner, a row missing at one corner said so} -body {
+    set run [scratchRun]
+    set fh [open [file join $run spec values.csv] a]
+    puts $fh "oxide_v,tt,2.5,V,schematic"
+    puts $fh "oxide_v,ff,3.125,V,schematic"
+    close $fh
+    datasheet::perCorner [file join $run spec values.csv] {{name tt} {name ss} {name ss_hot} {name ff}} \
+        {oxide_v "Oxide (V)" f0 "f0 (kHz)"}
+} -result {| Corner | Oxide (V) | f0 (kHz) |
+|---|---|---|
+| tt | 2.500 | 101.200 |
+| ss | not in this run | 96.100 |
+| ss_hot | not in this run | not in this run |
+| ff | 3.125 | not in this run |}
+
+test datasheet-7.2 {garbled value} -body {
+    set run [scratchRun]
+    set fh [open [file join $run spec values.csv] a]
+    puts $fh "oxide_v,tt,high,V,schematic"
+    close $fh
+    datasheet::perCorner [file join $run spec values.csv] {{name tt}} {oxide_v "Oxide (V)"}
+} -returnCodes error -match glob -result "*value 'high' is not a number"
+
+test datasheet-7.3 {missing values} -body {
+    datasheet::perCorner [file join $scratch nowhere values.csv] {{name tt}} {oxide_v "Oxide (V)"}
+} -returnCodes error -match glob -result "sign-off values * is missing or unreadable"
+
 cleanupTests

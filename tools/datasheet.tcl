@@ -566,6 +566,43 @@ proc datasheet::trimText {doc} {
     return [string trimright $text \n]
 }
 
+# Tabulate some rows at every corner from values.csv: rows is a list of name and heading
+proc datasheet::perCorner {path corners rows} {
+    set found [dict create]
+    set number 0
+    foreach line [split [slurp $path "sign-off values"] \n] {
+        incr number
+        if {$number == 1 || [string trim $line] eq ""} {
+            continue
+        }
+        lassign [csv::split $line] name where value
+        if {![string is double -strict $value]} {
+            error "$path line $number: value '$value' is not a number"
+        }
+        dict set found $name $where $value
+    }
+    set text "| Corner |"
+    set rule "|---|"
+    foreach {name heading} $rows {
+        append text " $heading |"
+        append rule "---|"
+    }
+    set lines [list $text $rule]
+    foreach corner $corners {
+        set corner [dict get $corner name]
+        set line "| $corner |"
+        foreach {name heading} $rows {
+            if {[dict exists $found $name $corner]} {
+                append line " [format %.3f [dict get $found $name $corner]] |"
+            } else {
+                append line " not in this run |"
+            }
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
 # Describe core1's drawn area from its own sign-off run
 proc datasheet::layoutText {run} {
     set report [report [file join $run report.json]]
@@ -600,7 +637,10 @@ proc datasheet::generate {options} {
     set fills [list @DESCRIPTION@ $description @PINS@ $pins @RUN@ [dict get $identity text] \
         @CORNERS@ [cornerText [dict get $config corners]] @TABLE@ [tableText $rows] \
         @OPEN@ [openText $rows] @PLOTS@ [plotsText [plots [file join $doc plots.txt]] $doc] \
-        @TRIM@ [trimText $doc] @LAYOUT@ [layoutText $layout]]
+        @TRIM@ [trimText $doc] @LAYOUT@ [layoutText $layout] \
+        @SUPPLY@ [perCorner [file join $run spec values.csv] [dict get $config corners] \
+            {idd_corners "Supply current (mA)" oxide_v "Largest gate oxide voltage, settled (V)" \
+            oxide_v_noref "The same with vref absent (V)"}]]
     foreach {marker value} $fills {
         if {[string first $marker $text] < 0} {
             error "template $template has no $marker"
