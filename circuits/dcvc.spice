@@ -95,10 +95,10 @@ XCS s vss cap_cmim w=28u l=28u ; dominant pole of the return loop
 * class-AB return driver
 XMDA vss s ua ua sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output gate
 XMDAB ua pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA
-XMDB vdd s la vss sg13_hv_nmos w=2.5u l=0.5u ; level shift down for the PMOS output gate
+XMDB vdd s la vss sg13_hv_nmos w=3u l=0.6u ; level shift down for the PMOS output gate; l = 0.6 um, the least for an hv NMOS here, and W/L kept
 XMDBS la ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
-XMDN vdd ua r vss sg13_hv_nmos w={xs*5u} l=0.5u ; scaled with xs like the shunt currents it returns; l = 0.5 um keeps the return loop fast
-XMDP vss la r r sg13_hv_pmos w={xs*20u} l=0.5u ; four times XMDN for the PMOS mobility, so both half-cycles return alike
+XMDN vdd ua r vss sg13_hv_nmos w={xs*6u} l=0.6u ; scaled with xs like the shunt currents it returns; l = 0.6 um, the least for an hv NMOS here, keeps the return loop fast
+XMDP vss la r r sg13_hv_pmos w={xs*20u} l=0.5u ; four times the W/L of XMDN for the PMOS mobility, so both half-cycles return alike
 
 * return split
 XRR1 r x1 vss rppd w=2u l={2*rl} ; matched pair splits the return in the same ratio on both half-cycles, twice rl to halve its 4kT/R current into X
@@ -107,6 +107,7 @@ XRR2 r x2 vss rppd w=2u l={2*rl} ; as XRR1
 * railed-pair rescue
 * A Z pair split to opposite rails draws up to 330 uA out of each X node through the quads' square-law term.
 * When either shunt falls below half its quiescent current, its gate node rises and both X nodes get the same rescue current.
+* Each pair's drains hang from a PMOS diode, so no rescue gate near vss faces vdd: 2.97 V at most at ff against 3.52 V with the drains on vdd.
 XMQA kq1 d1 nqa vss sg13_hv_nmos w=1.5u l=2u ; tenth of a unit shunt, 0.5 uA at rest
 XRQA nqa vss vss rppd w=1u l=920u ; same drop as XR2A
 XMQAC gq1 cn kq1 vss sg13_hv_nmos w=1u l=1u ; a tenth of a unit XM2AC, the same current density for the tenth copy
@@ -117,10 +118,14 @@ XRQB nqb vss vss rppd w=1u l=920u ; as XRQA
 XMQBC gq2 cn kq2 vss sg13_hv_nmos w=1u l=1u ; as XMQAC
 XMQBS gq2 pb vdd vdd sg13_hv_pmos w=1u l=4u ; as XMQAS
 XCQB gq2 vss cap_cmim w=58u l=58u ; as XCQA
-XMX1A vdd gq1 x1 vss sg13_hv_nmos w=20u l=1u ; off at rest, gate near vss
-XMX2A vdd gq1 x2 vss sg13_hv_nmos w=20u l=1u ; same current into X2, so the rescue is common mode
-XMX1B vdd gq2 x1 vss sg13_hv_nmos w=20u l=1u ; as XMX1A
-XMX2B vdd gq2 x2 vss sg13_hv_nmos w=20u l=1u ; as XMX2A
+XMXA rxa rxa vdd vdd sg13_hv_pmos w=60u l=0.5u ng=6 ; diode feeds the gq1 pair, 0.55 V under vdd at rest at ff so no gate sees vdd to vss; wide for 1.3 V at 700 uA at ss
+XMXAS rxa ib vss vss sg13_hv_nmos w=1u l=5u ; 1 uA bleed defines the diode drop at rest
+XMX1A rxa gq1 x1 vss sg13_hv_nmos w=20u l=1u ; off at rest, gate near vss
+XMX2A rxa gq1 x2 vss sg13_hv_nmos w=20u l=1u ; same current into X2, so the rescue is common mode
+XMXB rxb rxb vdd vdd sg13_hv_pmos w=60u l=0.5u ng=6 ; as XMXA, feeds the gq2 pair
+XMXBS rxb ib vss vss sg13_hv_nmos w=1u l=5u ; as XMXAS
+XMX1B rxb gq2 x1 vss sg13_hv_nmos w=20u l=1u ; as XMX1A
+XMX2B rxb gq2 x2 vss sg13_hv_nmos w=20u l=1u ; as XMX2A
 
 * Z+ buffer
 XMP18 tp pb vdd vdd sg13_hv_pmos w={os*40u} l=2u ; tail of the matched pair
@@ -131,10 +136,10 @@ XMP21 cpo np16 vss vss sg13_hv_nmos w={os*4u} l=2u ; forces the two follower cur
 XCPC cpo vss cap_cmim w=20u l=20u ; sets the buffer bandwidth below the output pole of a 5 pF load
 XMPOA vss cpo upo upo sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output gate
 XMPOAB upo pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA
-XMPOB vdd cpo lpo vss sg13_hv_nmos w=2.5u l=0.5u ; level shift down for the PMOS output gate
+XMPOB vdd cpo lpo vss sg13_hv_nmos w=3u l=0.6u ; level shift down for the PMOS output gate; l = 0.6 um, the least for an hv NMOS here, and W/L kept
 XMPOBS lpo ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
-XMPON vdd upo op vss sg13_hv_nmos w={os*30u} l=0.5u ; sources the load current, wide against its body effect
-XMPOP vss lpo op op sg13_hv_pmos w={os*80u} l=0.5u ; about 2.7 times XMPON for the PMOS mobility, so it sinks what XMPON sources
+XMPON vdd upo op vss sg13_hv_nmos w={os*36u} l=0.6u ; sources the load current, wide against its body effect; l = 0.6 um, the least for an hv NMOS here, and W/L kept
+XMPOP vss lpo op op sg13_hv_pmos w={os*80u} l=0.5u ; about 2.7 times the W/L of XMPON for the PMOS mobility, so it sinks what XMPON sources
 XCWOP op vss cparasitic c=30f ; wire estimate
 
 * Z- buffer
@@ -146,9 +151,9 @@ XMN21 cno nn16 vss vss sg13_hv_nmos w={os*4u} l=2u ; as XMP21
 XCNC cno vss cap_cmim w=20u l=20u ; as XCPC
 XMNOA vss cno uno uno sg13_hv_pmos w=10u l=0.5u ; as XMPOA
 XMNOAB uno pb vdd vdd sg13_hv_pmos w=10u l=2u ; 5 uA
-XMNOB vdd cno lno vss sg13_hv_nmos w=2.5u l=0.5u ; as XMPOB
+XMNOB vdd cno lno vss sg13_hv_nmos w=3u l=0.6u ; as XMPOB
 XMNOBS lno ib vss vss sg13_hv_nmos w=2u l=2u ; 5 uA
-XMNON vdd uno on vss sg13_hv_nmos w={os*30u} l=0.5u ; as XMPON
+XMNON vdd uno on vss sg13_hv_nmos w={os*36u} l=0.6u ; as XMPON
 XMNOP vss lno on on sg13_hv_pmos w={os*80u} l=0.5u ; as XMPOP
 XCWON on vss cparasitic c=30f ; wire estimate
 

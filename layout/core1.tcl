@@ -841,21 +841,21 @@ proc draw_core1 {} {
 # X1 and X2 twins, left and right of the axis; every other net is shared
 set net_pairs {
     x1 x2 d1 d2 s1a s1b p1a p1b k1 k2 n2a n2b ks1 ks2 nsa nsb kq1 kq2 nqa nqb gq1 gq2
-    kpa knb npa nnb kpb kna npb nna gp gn qpd qnd spd snd qpo qno spo sno zp zn
+    rxa rxb kpa knb npa nnb kpb kna npb nna gp gn qpd qnd spd snd qpo qno spo sno zp zn
     tp tn np16 nn16 cpo cno upo uno lpo lno bpp bpn sjp sjn skp skn
 }
 
 # DCVC1 rows from the quads up: gap, then pairs centre outwards
 # A part NAME/n is one of n equal parts of a device; "-" leaves a place empty.
 set rows [list \
-    [list 1.5 {{XM2AC XM2BC} {XM1AS XM1BS} {XMX1A XMX2B} {XMX2A XMX1B}}] \
+    [list 1.5 {{XM2AC XM2BC} {XM1AS XM1BS} {XMX1A XMX2B} {XMX2A XMX1B} {XMXAS XMXBS}}] \
     [list 1.5 [concat [interleave {XMSA 2 XMSB 2 XMPB 2 XMNA 2 XMNB 2 XMPA 2 XM2B 2 XM2A 2}] \
         {{XMQA XMQB}}]] \
     [list 1.5 {{XMPAC XMNBC} {XMPBC XMNAC} {XMSAC XMSBC} {XMQAC XMQBC}}] \
     [list 1.5 {{XMB2 XMB1} {XMB11 XMB7} {XMRS XMKS} {XMB8 XMB4} {XMDB XMDBS} {XMDN XMC3} {XMC4 -}}] \
     [list 1.5 {{XMP20 XMN20} {XMP21 XMN21} {XMPOB XMNOB} {XMPOBS XMNOBS} {XMPON XMNON} {XMJP XMJN}}] \
     [list 1.5 [concat [interleave {XM1A 4 XM1B 4}] {{XMR/2 XMR/2}}]] \
-    [list 1.5 {{XMB10/2 XMB10/2} {XM1AB XM1BB} {XMB9 XMB3}}] \
+    [list 1.5 {{XMB10/2 XMB10/2} {XM1AB XM1BB} {XMB9 XMB3} {XMXA XMXB}}] \
     [list 1.5 {{XMPD/2 XMND/2} {XMPO/2 XMNO/2} {XMPO/2 XMNO/2} {XMPD/2 XMND/2}
         {XMPDC XMNDC} {XMPOC XMNOC}}] \
     [list 1.5 {{XMB5 XMB6} {XMSR XMDAB} {XMDA XMDP} {XMQAS XMQBS} {XMCT XMKD} {XMC1 XMC2}

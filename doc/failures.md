@@ -158,3 +158,5 @@ Each deck of the trim search solved a cold operating point of the extracted filt
 ## Looser time steps stopped the live start-up deck at ss
 To bring the start-up decks under 2 minutes at one corner, the railed-preset transients were run with reltol 3e-4, trtol 14 and a 2 us maximum step (38 to 42 % fewer Newton iterations at tt, settle times within 0.4 us), and then with trtol 14 and a 2 us step at reltol 1e-4. startup passed at ss both times (2.1 and 2.5 minutes with two runs at once), but startup_live at ss stopped with a time step too small in the preset with Va and every Z node high, at 69 us, in a smooth part of the settling where ibias stays at 1.1117 V. The decks keep reltol 1e-4, trtol 7 and a 1 us step, where all eight presets complete at every corner. A run at tt with every node written shows where the steps go: 418 of 1,002 time points fall in the 10 us supply ramp (17 ns median step), about 250 more fall between 40 and 66 us, where DCVC1's Z-side PMOS mirror gates (gp, gn) leave the rail near 51 us and ring (70 ns steps), and 230 follow at the 1 us maximum step. The start-up decks therefore stay over 2 minutes at one corner under CI load (189 s at ff, 167 s at ss in the CI run of 1693d23), and bench_time stays in signoff/pending after three attempts.
 
+## Rescue gates saw 3.52 V at ff
+The four rescue NMOS of each DCVC (XMX1A, XMX2A, XMX1B and XMX2B) had their drains on vdd and their gates at gq1 or gq2, about 78 mV at rest, so each saw 3.52 V from gate to drain in the settled filter at ff and 3.6 V, over the kit's 3.3 V. Each pair's drains now hang from a PMOS diode of 60 um by 0.5 um with a 1 uA bleed to vss, which sits 0.55 V under vdd at rest at ff and drops 1.3 V at 700 uA at ss. The largest gate voltage of any DCVC device in the settled filter is now 2.97 V at ff (the same rescue devices, gate to drain), and the start-up decks on the extracted core1 settle within 81.4 us (startup, ss_hot) and 91.2 us (startup_live, ss), against 80.9 us and 91.0 us before.
