@@ -4,7 +4,7 @@ CORNER ?= tt
 TRIM ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout lvs pex model trim-map datasheet plots clean
+.PHONY: sim test unit signoff layout lvs pex model trim-map oxide-startup datasheet plots clean
 
 # whole filter on schematic transistors: AC, .noise and the 10 kHz transient, each figure beside its limit
 sim:
@@ -59,6 +59,10 @@ model:
 # f0 of every trim code on the DCVC model at every corner, -40 to 105 C and the servo OTA offset
 trim-map:
 	tclsh tools/trim_map.tcl
+
+# largest gate oxide voltage over the start-up presets at ff, printed and not gated
+oxide-startup: layout build/layout/core1_lvs.spice
+	signoff sim benches/ratings.toml oxide_startup --corner ff --samples 0 --out build/oxide_startup
 
 SIGNOFF_RUN = build/signoff/redtow
 LAYOUT_RUN = build/signoff/core1

@@ -189,3 +189,53 @@ Status of revision 3
      - The servo alone crosses Va exactly once in every one of 30 samples at every corner (row va_crossings, run of commit 20f4ce8), so no clamp was added. The recorded first-cut state could not be reached again by DC, and a transient started from it regulated within 35 us. The ac, noise and offset benches stop with an error when the replica's X pair sits more than 10 mV apart. On the filter with both DCVCs on the Verilog-A model, .op ended at tt with Va at 1.26 to 1.29 V and the replica's X pair 113 mV apart, and at ss and ff it ended near the same state after gmin and source stepping had failed. The servo-alone sweep shows no such crossing. The model bench now seeds the servo's nodes from the transistor run at the same corner. Whether the whole filter on transistors has the same DC solution was not run.
 
 The drawn core runs extracted in the filter configuration since commit 4272e42. In the CI run of commit 3c361b0, f0, h_f0 and noise on the extracted core1 are met at every corner (f0 99.65 to 101.07 kHz, h_f0 -2.96 to -2.98 dB, noise 77.8 to 118.0 uV), and the Verilog-A DCVC matches the transistors within 0.18 to 0.20 dB from 100 Hz to 300 kHz (row model_match).
+
+Review of the built revision 3
+------------------------------
+
+Revision 3 as built was read once more as at a design review, with an operating point of the whole filter at ff and held-out runs of the benches at other conditions. Each finding has a failing case and a fix. U5 and U6 are carried by later work, named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At ff and 3.6 V the rescue followers XMX1A, XMX2A, XMX1B and XMX2B of both DCVCs hold their drain on vdd with the gate near vss, Vgd = -3.52 V against the 3.3 V of the SG13G2 Process Specification (section 2.4). Six HV NMOS of each DCVC are drawn at L = 0.5 um, under the 0.6 um for which a rating is given. The trim pins drive switch gates straight from the pins, and with vref absent the DAC lifts the replica's x1 to vdd while its gates sit at vss.
+     - blocks tape-out
+     - Each rescue pair's drains hang from a PMOS diode with a 1 uA bleed, 0.47 to 0.68 V under vdd at rest. The six HV NMOS go to L = 0.6 um with W/L kept. Each trim pin passes through an NMOS whose gate sits on a diode stack fed by the supply alone, 0.48 to 0.65 V under vdd, and the bit switches moved to the sources of the bit cells. Diodes from x1 to n and from p to x2 hold the replica's X pair near 1 V with vref absent.
+     - Own rows oxide_v and oxide_v_noref at every corner.
+   * - U2
+     - The DAC current is a fixed fraction of ibias and the replica voltage a fixed fraction of vref, so G and f0 scale as ibias/vref. A host that makes its 10 uA over a poly resistor moves f0 by about +20 % at 105 C and -14 % at -40 C with the code held.
+     - degrades f0 in a host
+     - The README pin table and the datasheet state df0/f0 = dI/I - dV/V and the drift of ibias/vref that the f0 row leaves room for.
+     - README pin table.
+   * - U3
+     - The startup, startup_live and vref_late decks judge Va against its own last sample and the outputs against vcm, so a state with Va settled out of regulation and the outputs at vcm would pass.
+     - gap in coverage
+     - Every run of those decks ends by checking that the replica's X pair lies within 10 mV and fails with that message otherwise. A deck with ibias 3 ms late joins them.
+     - Rows startup, startup_live, vref_late and the own row ibias_late.
+   * - U4
+     - ``signoff sim --schematic`` read core1's LVS netlist first, whose dcvc and quad lack the wire estimates, so ngspice ignored the real definitions (f0 100.688 kHz in one search against 100.779 kHz in another at tt).
+     - wrong figures in schematic runs
+     - The filter configuration gives core1 its own schematic with wire estimates, and the bench runner keeps one copy of each subcircuit, failing on two copies that differ.
+     - A schematic ac run at tt (``signoff sim signoff/redtow.toml ac --corner tt --samples 0 --schematic`` on commit 3a845e9) logs no redefinition and gives f0 = 100.687 kHz, the figure that the search with wire estimates gave before. tests/netlist.test covers the clean-up.
+   * - U5
+     - The X stage's standing-current devices (XM1AS/XM1BS, XM1AB/XM1BB, XR1AS/XR1BS, XR1AB/XR1BB, XRR1/XRR2) are translated twins 100 to 250 um apart without end dummies. A gradient of 0.2 to 1 %/mm gives 0.2 to 2 mV of offset that the random offset row never samples.
+     - degrades offset
+     - Common-centroid groups with end dummies, drawn with the next layout work (core2 and the redraw of core1).
+     - LVS of core1 and the offset row after that redraw. Open until then.
+   * - U6
+     - With mismatch, vcm and vref reach the differential output at -28 to -43 dB from 1 to 100 kHz, and vdd at -46 to -78 dB. No row runs them with mismatch.
+     - degrades the ADC input
+     - A rejection bench over fixed-seed mismatch samples and a design target of 60 dB, with the k loop of revision 4.
+     - Open until the k loop work; its own row comes once the design holds it.
+   * - U7
+     - ``make sim CORNER=ss TRIM=0101``, the README's own example, gave f0 = 85.0 kHz without a word.
+     - confuses a user
+     - ``make sim`` prints each figure beside the specification's limit with met or missed, and the corner's process, supply and temperature and the netlist it ran.
+     - ``make sim CORNER=ss TRIM=0101`` on commit 58fd3cb prints f0 = 85.03 kHz as missed against 95 to 105 kHz and ends with "missed at ss: f0". tests/sim.test covers the limits and verdicts.

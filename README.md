@@ -18,13 +18,15 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 | pin | direction | value |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, vss is the substrate |
-| inp, inn | input | up to 400 mVpp differential about 1.2 V. Each leg is loaded by about 1/(k G), 3.5 kohm at ff to 9.8 kohm at ss_hot (k of 6.01 and 2.17 in the servo bench of the CI run of f47ee6e, G = 47 uS) |
+| inp, inn | input | up to 400 mVpp differential about 1.2 V. Each leg is loaded by about 1/(k G), where G = 47 uS and k is the quads' ratio of sum to difference conductance |
 | outp, outn | output | low-pass, differential about vcm, drives 5 pF on each |
 | bpp, bpn | output | band-pass, differential about vcm, for test, 1 pF at most on each |
-| vcm | input | 1.2 V signal common mode |
-| vref | input | 1.8 V reference, the ADC's |
+| vcm | input | 1.2 V signal common mode, takes about 10 uA |
+| vref | input | 1.8 V reference, the ADC's, takes about 10 uA |
 | ibias | input | 10 uA into the pin |
-| t3..t0 | input | static trim code, 0 or vdd |
+| t3..t0 | input | static trim code, 0 or vdd, each through a limiter to its DAC switch |
+
+G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fraction of ibias and the servo's bench voltage a fixed fraction of vref: df0/f0 = dI/I - dV/V. The trim code, chosen at 27 C, takes out the ratio's error at that temperature, and whatever the ratio drifts after that moves f0 one for one. Hold ibias/vref within 2 % of its 27 C value over temperature and supply, which the f0_cold_hot row of the results leaves room for (its samples stay inside 95 to 105 kHz with ideal bench references and about 2.2 % to spare at either end). A 10 uA made from a poly resistor and a bandgap voltage drifts far more than that over -40 to 105 C.
 
 ## Results
 
@@ -87,7 +89,9 @@ make sim CORNER=tt
 make sim CORNER=ss TRIM=0101
 ```
 
-Without TRIM the code is chosen at 27 C and 3.3 V at the corner's process, as a production trim would, and then held at the corner. TRIM gives the pins t3 t2 t1 t0 directly. Valid corners are tt, ss, ss_hot and ff.
+Without TRIM the code is chosen at 27 C and 3.3 V at the corner's process, as a production trim would, and then held at the corner. TRIM gives the pins t3 t2 t1 t0 directly. Valid corners are tt, ss, ss_hot and ff. `make sim` first prints the corner's process, supply and temperature and the netlist it simulates (schematic transistors with their wire estimates), and ends with each figure beside the specification's limit and the row that holds it, marked met or missed, and a last line that names every missed row.
+
+The second example holds code 5 at ss, where the production trim chooses code 13, so f0 lands near 85 kHz and `make sim` prints it as missed against 95 to 105 kHz (the run on 58fd3cb gave 85.03 kHz, missed at ss: f0). Every other figure of that run is met. Use it to see how far one trim step moves f0, about 2 % a code.
 
 Run the tests and the sign-off, as CI does:
 
