@@ -50,7 +50,7 @@ The twins are translated copies, not flipped ones, so each half of a mirrored pa
 
 Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh also without nSD (7/0). Magic then reads back no resistor from its own GDS, and the kit's deck finds none either. `layout/extblock.py` marks each resistor in its own generator cell: EXTBlock over the cell's pSD and SalBlock, and for rhigh nSD over its pSD. The configurations check that GDS rather than the .mag. Resistors are drawn with `bar 0` and MIMs with `guard 0`.
 
-The schematic's `cparasitic` wire estimates are ideal capacitors, which LVS refuses. `make lvs` therefore writes `build/layout/core1_lvs.spice` from core1, the DCVC and the quad without them, and both configurations point core1 at that file.
+The schematic's `cparasitic` wire estimates are ideal capacitors, which LVS refuses. `make lvs` therefore writes `build/layout/core1_lvs.spice` from core1, the DCVC and the quad without them, and the layout checks (signoff/core1.toml and `make lvs`) point core1 at that file. The filter configuration simulates core1 from its own schematic instead, because the LVS file also defines dcvc and quad without their wire estimates and would stand in for the real cells.
 
 ## Planted slip
 
@@ -62,18 +62,18 @@ signoff/core1.toml carries one planted fault, tests/faults/core1_part_fingers.pa
 | --- | --- | --- | --- |
 | quad | no violation | 16 devices, 7 ports | 660 um2 |
 | quad4 | no violation | 24 devices, 7 ports | 966 um2 |
-| core1 | no violation | 167 devices, 16 ports | 335.6 um by 806.1 um, 270,620 um2 |
+| core1 | no violation | 171 devices, 16 ports | 337.4 um by 811.1 um, 273,770 um2 |
 
-Magic extracts 10.6 pF of wiring capacitance in core1. The main nets carry the following, counted to every other net.
+Magic extracts 10.8 pF of wiring capacitance in core1 (`signoff run signoff/core1.toml` on commit ce2d714, as every figure of this section). The main nets carry the following, counted to every other net.
 
 | net | wiring | of which to vss |
 | --- | --- | --- |
-| x1 | 363 fF | 32 fF |
-| x2 | 378 fF | 31 fF |
-| zp | 209 fF | 64 fF |
-| zn | 230 fF | 69 fF |
-| bpp | 171 fF | 45 fF |
-| bpn | 188 fF | 46 fF |
+| x1 | 365 fF | 32 fF |
+| x2 | 379 fF | 31 fF |
+| zp | 211 fF | 64 fF |
+| zn | 232 fF | 69 fF |
+| bpp | 171 fF | 43 fF |
+| bpn | 190 fF | 43 fF |
 
 Most of the X capacitance is the followers' own source to gate coupling (155 fF from x1 to vg). The twins differ by up to 10 %, because a pair's rails lie on neighbouring tracks with different neighbours.
 
@@ -81,9 +81,8 @@ The row in `signoff/core1.toml` runs `benches/core1.sp` on the extracted core: D
 
 | corner | overshoot |
 | --- | --- |
-| tt | 2.63 % |
-| ss | 1.81 % |
+| tt | 2.56 % |
+| ss | 1.60 % |
 | ss_hot | 1.44 % |
-| ff | 5.50 % |
+| ff | 5.13 % |
 
-The schematic gives 0.60 % at tt with the same bench.
