@@ -175,8 +175,10 @@ proc model::main {argv} {
     # same filter with both DCVCs on the model
     # Seed the servo with its transistor solution, because .op alone landed with Va near
     # 1.2 V and the servo out of regulation. The servo is the same circuit in both runs.
+    # The trim DAC's bit and switch nodes sit on leakage alone, and seeding them sent gmin
+    # stepping at ss into a transient operating point out of regulation, so they start unset.
     set overrides [list .control "pre_osdi $osdi" .endc]
-    lappend overrides {*}[simlib::hints [file join $dir op.raw] {xdut.xservo.* xdut.va xdut.vb}]
+    lappend overrides {*}[simlib::hints [file join $dir op.raw] {xdut.xservo.* xdut.va xdut.vb} {xdut.xservo.xdac.*}]
     dict for {name value} $parameters {
         lappend overrides ".param $name=$value"
     }

@@ -244,8 +244,9 @@ proc simlib::values {text} {
 }
 
 # Turn an ASCII raw file of one operating point into .nodeset lines for the nodes that match a pattern
+# and none of the skip patterns
 # Device-internal nodes (names with #) and branch currents are left out, because a nodeset can't reach them.
-proc simlib::hints {path patterns} {
+proc simlib::hints {path patterns {skip {}}} {
     if {![file readable $path]} {
         error "operating point $path is missing"
     }
@@ -297,6 +298,15 @@ proc simlib::hints {path patterns} {
             error "$path has a garbled value '$value' for $name"
         }
         if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node] || [string match *#* $node]} {
+            continue
+        }
+        set skipped 0
+        foreach pattern $skip {
+            if {[string match $pattern $node]} {
+                set skipped 1
+            }
+        }
+        if {$skipped} {
             continue
         }
         foreach pattern $patterns {

@@ -265,9 +265,9 @@ proc trim_map::job_sweep {corner temp offset_mv osdi prepared dir} {
     set options [options trim_map $corner $temp $dir]
     set parameters [dict get [load $prepared] parameters]
 
-    # Seed the servo with the transistor solution, as model::main does
+    # Seed the servo with the transistor solution, as model::main does, the trim DAC's nodes left out
     set overrides [list .control "pre_osdi $osdi" .endc]
-    lappend overrides {*}[simlib::hints [file join $prepared op.raw] {xdut.xservo.* xdut.va xdut.vb}]
+    lappend overrides {*}[simlib::hints [file join $prepared op.raw] {xdut.xservo.* xdut.va xdut.vb} {xdut.xservo.xdac.*}]
     dict for {name value} $parameters {
         lappend overrides ".param $name=$value"
     }
