@@ -11,6 +11,9 @@ Vdd vdd 0 dc {vdd*start} pwl(0 {vdd*start} {tramp} {vdd})
 Vref vref 0 dc {1.8*refstart} pwl(0 {1.8*refstart} {tref} {1.8*refstart} {tref+tramp} 1.8)
 Vcm vcm 0 dc {vcm*start} pwl(0 {vcm*start} {tramp} {vcm})
 Ibias vdd ibias dc {10u*start*biasstart} pwl({tbias} {10u*start*biasstart} {tbias+tramp} 10u)
+* The host's current source and the pin have capacitance, which an ideal source lacks. Without it
+* the bias pin, a diode node on a few device capacitances, stopped transients with a time step too small.
+Cbias ibias 0 2p
 
 * static trim pins, code = 8 t3 + 4 t2 + 2 t1 + t0
 * A high pin is tied to vdd, so it ramps with the supply.

@@ -166,3 +166,6 @@ The oxide bench reads the largest |Vgs| or |Vgd| of every kit MOS from the node 
 
 ## Late ibias stopped at ss
 The first ibias_late deck used the 2 us maximum step of the vref_late deck and stopped at ss with a time step too small at the ibias pin, 53 us after ibias arrived, while the pin sat still at 1.1117 V, as in the live start-up deck before. With the 1 us maximum step of the start-up decks it completes at every corner.
+
+## Time-step stops at the bias pin after the servo repairs
+The first sign-off run with the trim limiter, the replica clamp and the DCVC repairs together stopped two transients with a time step too small, both reported at the ibias pin: overload at ff at the burst release (225 us) and two presets of startup_live at ss near 70 us. Either servo change alone let overload at ff complete, so neither is a fault of the circuit. The bias pin is a diode node on a few device capacitances, driven by an ideal current source. The fixture now puts 2 pF on the pin, for the host's source and the pad, and both runs complete with the same figures as before (4.2 us and 91.1 us). The same run's model bench met its own stop: seeding the trim DAC's leakage-held nodes from the transistor run sent gmin stepping at ss to a transient operating point out of regulation, so the model and trim-map benches now leave those nodes unseeded.
