@@ -5,6 +5,11 @@
 * KLU, because Sparse runs the extracted core's coupling capacitors five times slower
 .options klu rshunt=1e12
 
+* Integrate by backward Euler, because the second-order gear method stopped with a time
+* step too small 53 us after ibias arrived at ss, and 42 us after at ff once the trim
+* limiter and the replica clamp were in
+.options maxord=1
+
 * supply and vref ramp from zero, ibias from 3 ms on
 .param start=0 refstart=0 biasstart=0 tramp=10u tbias=3m
 

@@ -168,4 +168,4 @@ The oxide bench reads the largest |Vgs| or |Vgd| of every kit MOS from the node 
 The first ibias_late deck used the 2 us maximum step of the vref_late deck and stopped at ss with a time step too small at the ibias pin, 53 us after ibias arrived, while the pin sat still at 1.1117 V, as in the live start-up deck before. With the 1 us maximum step of the start-up decks it completes at every corner.
 
 ## Time-step stops at the bias pin after the servo repairs
-The first sign-off run with the trim limiter, the replica clamp and the DCVC repairs together stopped two transients with a time step too small, both reported at the ibias pin: overload at ff at the burst release (225 us) and two presets of startup_live at ss near 70 us. Either servo change alone let overload at ff complete, so neither is a fault of the circuit. The bias pin is a diode node on a few device capacitances, driven by an ideal current source. The fixture now puts 2 pF on the pin, for the host's source and the pad, and both runs complete with the same figures as before (4.2 us and 91.1 us). The same run's model bench met its own stop: seeding the trim DAC's leakage-held nodes from the transistor run sent gmin stepping at ss to a transient operating point out of regulation, so the model and trim-map benches now leave those nodes unseeded.
+The first sign-off run with the trim limiter, the replica clamp and the DCVC repairs together stopped two transients with a time step too small, both reported at the ibias pin: overload at ff at the burst release (225 us) and two presets of startup_live at ss near 70 us. Either servo change alone let overload at ff complete, so neither is a fault of the circuit. The bias pin is a diode node on a few device capacitances, driven by an ideal current source. The fixture now puts 2 pF on the pin, for the host's source and the pad, and both runs complete with the same figures as before (4.2 us and 91.1 us). The next run stopped ibias_late at ss the same way, 53 us after ibias arrived, and trials showed how fragile these points are: without the 2 pF, with 10 pF, with Sparse in place of KLU, with the replica clamp taken out or with 1 Gohm on the DAC's bit nodes, one failing run passed while another failed elsewhere, always with the time step at 1e-18 s and ngspice naming the bias pin. The overload stop at ff falls 11 ns before the burst's release ramp, a corner in a B source that ngspice does not know as a breakpoint. ibias_late now integrates by backward Euler (maxord = 1) and completes at every corner, while the other decks keep the second-order gear method under which they pass. The same run's model bench met its own stop: seeding the trim DAC's leakage-held nodes from the transistor run sent gmin stepping at ss to a transient operating point out of regulation, so the model and trim-map benches now leave those nodes unseeded.
