@@ -617,8 +617,10 @@ proc datasheet::layoutText {run} {
     if {![string is double -strict $area] || $area <= 0} {
         error "[file join $run report.json] gives a core1.area_um2 of '$area'"
     }
-    set identity [runName $report]
-    set text "core1 covers [format %.0f $area] um2 ([format %.3f [expr {$area / 1e6}]] mm2), as the LVS check of `signoff run signoff/core1.toml` gives it for the run of [dict get $identity label]"
+    # The run records its GDS, which no commit holds, so it is named by the commit read
+    variable root
+    set head [exec git -C $root rev-parse --short HEAD]
+    set text "core1 covers [format %.0f $area] um2 ([format %.3f [expr {$area / 1e6}]] mm2), as the LVS check of `signoff run signoff/core1.toml` gives it in the last run of that configuration, read at commit $head"
     append text ", which ended in SIGNOFF [dict get $report verdict]."
     return $text
 }

@@ -26,43 +26,47 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 | ibias | input | 10 uA into the pin |
 | t3..t0 | input | static trim code, 0 or vdd, each through a limiter to its DAC switch |
 
-G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fraction of ibias and the servo's bench voltage a fixed fraction of vref: df0/f0 = dI/I - dV/V. The trim code, chosen at 27 C, takes out the ratio's error at that temperature, and whatever the ratio drifts after that moves f0 one for one. Hold ibias/vref within 2 % of its 27 C value over temperature and supply, which the f0_cold_hot row of the results leaves room for (its samples stay inside 95 to 105 kHz with ideal bench references and about 2.2 % to spare at either end). A 10 uA made from a poly resistor and a bandgap voltage drifts far more than that over -40 to 105 C.
+G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fraction of ibias and the servo's bench voltage a fixed fraction of vref: df0/f0 = dI/I - dV/V. The trim code, chosen at 27 C, takes out the ratio's error at that temperature, and whatever the ratio drifts after that moves f0 one for one. Hold ibias/vref within 2 % of its 27 C value over temperature and supply, which the f0_cold_hot row of the results leaves room for, since its samples stay at least 2.9 % inside 95 to 105 kHz with ideal bench references. A 10 uA made from a poly resistor and a bandgap voltage drifts far more than that over -40 to 105 C.
 
 ## Results
 
 <!-- results: written by tools/results.tcl -->
-Figures from `signoff run signoff/redtow.toml` on commit f47ee6e (CI, 18 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late and overload decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
+Figures from `signoff run signoff/redtow.toml` on commit 51b2594 (CI, 21 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late, ibias_late, overload and oxide decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 101.07 | kHz | ff | 99.652 | 101.07 | met on the schematic |
-| \|H\| at the measured f0 relative to the DC gain | at least -3.6, at most -2.4 | -2.9642 | dB | ss | -2.9827 | -2.9642 | met on the schematic |
-| integrated output noise from 100 Hz to 500 kHz, .noise | at most 120 | 118.02 | uV | ff | 77.816 | 118.02 | met on the schematic |
-| 10 kHz sine of 400 mVpp differential | at most -55 | -67.832 | dBc | ss | -70.201 | -67.832 | met on the schematic |
-| least saturation margin of any quad device at full swing | at least 150 | 250.7 | mV | ss | 250.7 | 250.7 | met on the schematic |
-| output offset with no offset trim | at most 6 | 4.2828 | mV | tt, sigma of 30 samples | 4.2828 | 4.2828 | met on the schematic |
-| supply current from a settled transient | at most 1 | 0.82677 | mA | tt | 0.82677 | 0.82677 | met on the schematic |
-| noise_stretch | at most 80 | 118.02 | uV | ff | 77.816 | 118.02 | missed on the schematic (stretch) |
-| thd_stretch | at most -65 | -67.832 | dBc | ss | -70.201 | -67.832 | met on the schematic (stretch) |
+| natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 101.15 | kHz | ff | 99.699 | 101.15 | met on the schematic |
+| \|H\| at the measured f0 relative to the DC gain | at least -3.6, at most -2.4 | -2.9644 | dB | ss_hot | -2.9841 | -2.9644 | met on the schematic |
+| integrated output noise from 100 Hz to 500 kHz, .noise | at most 120 | 118.02 | uV | ff | 77.822 | 118.02 | met on the schematic |
+| 10 kHz sine of 400 mVpp differential | at most -55 | -67.589 | dBc | ss | -70.052 | -67.589 | met on the schematic |
+| least saturation margin of any quad device at full swing | at least 150 | 250.74 | mV | ss | 250.74 | 250.74 | met on the schematic |
+| output offset with no offset trim | at most 6 | 4.4094 | mV | tt, sigma of 30 samples | 4.4094 | 4.4094 | met on the schematic |
+| supply current from a settled transient | at most 1 | 0.83602 | mA | tt | 0.83602 | 0.83602 | met on the schematic |
+| noise_stretch | at most 80 | 118.02 | uV | ff | 77.822 | 118.02 | missed on the schematic (stretch) |
+| thd_stretch | at most -65 | -67.589 | dBc | ss | -70.052 | -67.589 | met on the schematic (stretch) |
 | output over input amplitude of the 10 kHz transient | at least -0.5, at most 0.5 | -0.0164 | dB | tt | -0.0164 | -0.0164 | met on the schematic |
-| attenuation at 1 MHz relative to DC, every corner | at least 35 | 39.494 | dB | ff | 39.494 | 39.786 | met on the schematic |
+| attenuation at 1 MHz relative to DC, every corner | at least 35 | 39.484 | dB | ff | 39.484 | 39.787 | met on the schematic |
 | phase margin of the replica-conductance servo loop | at least 45 | 83.593 | deg | ff | 83.593 | 84.68 | met on the schematic |
-| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 2.1387 | % | ff | 0.076934 | 2.1387 | met on the schematic |
-| from the start of a 10 us supply ramp, worst over Va and every Z node preset at either rail, until Va is within 2 mV of its final value and every output within 25 mV of vcm | at most 200 | 80.89 | us | ss_hot | 47.014 | 80.89 | met on the schematic |
-| largest \|H\| difference from 100 Hz to 300 kHz, Verilog-A DCVC against transistors, parameters from the same corner's block benches | at most 0.5 | 0.2023 | dB | ff | 0.1769 | 0.2023 | met on the schematic |
+| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 1.9214 | % | ff | 0.072682 | 1.9214 | met on the schematic |
+| from the start of a 10 us supply ramp, worst over Va and every Z node preset at either rail, until Va is within 2 mV of its final value and every output within 25 mV of vcm | at most 200 | 81.488 | us | ss_hot | 47.377 | 81.488 | met on the schematic |
+| largest \|H\| difference from 100 Hz to 300 kHz, Verilog-A DCVC against transistors, parameters from the same corner's block benches | at most 0.5 | 0.1949 | dB | ff | 0.1765 | 0.1949 | met on the schematic |
 | natural frequency at typical with the trim code chosen there | at least 95, at most 105 | 100.76 | kHz | tt | 100.76 | 100.76 | met on the schematic |
-| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 98.953 | kHz | tt sample 10 | 98.953 | 100.97 | met on the schematic |
+| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 98.985 | kHz | tt sample 13 | 98.985 | 101 | met on the schematic |
 | 1 where the chosen trim code is 0 or 15 | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 97.197 | kHz | tt temp=105 sample 11 | 97.197 | 102.08 | met on the schematic |
-| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -57.961 | dBc | ff sample 8 | -69.713 | -57.961 | met on the schematic |
-| release of Va and every Z node from either rail (all high, all low, each Z pair split both ways, with Va at either rail), supply already up | at most 200 | 91.005 | us | ss | 35.328 | 91.005 | met on the schematic |
-| settling after vref arrives 3 ms after the supply, every output judged against vcm | at most 200 | 55.299 | us | ff | 39.016 | 55.299 | met on the schematic |
-| recovery of the 10 kHz tone from 1.2 Vpp differential, released at a peak, against the same tone with no burst | at most 200 | 7.8 | us | ss | 4.2 | 7.8 | met on the schematic |
+| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 102.06 | kHz | tt temp=-40 sample 26 | 98.076 | 102.06 | met on the schematic |
+| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -57.971 | dBc | ff sample 7 | -70.043 | -57.971 | met on the schematic |
+| release of Va and every Z node from either rail (all high, all low, each Z pair split both ways, with Va at either rail), supply already up | at most 200 | 91.108 | us | ss | 35.388 | 91.108 | met on the schematic |
+| settling after vref arrives 3 ms after the supply, every output judged against vcm | at most 200 | 53.192 | us | ss | 38.609 | 53.192 | met on the schematic |
+| settling after ibias arrives 3 ms after the supply and vref, every output judged against vcm | at most 200 | 82.83 | us | ss_hot | 65.843 | 82.83 | met on the schematic |
+| recovery of the 10 kHz tone from 1.2 Vpp differential, released at a peak, against the same tone with no burst | at most 200 | 8 | us | ss | 4.2 | 8 | met on the schematic |
+| supply current from a settled transient, at every corner | at most 1 | 0.84465 | mA | ff | 0.79807 | 0.84465 | met on the schematic |
+| largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter, from a settled transient | at most 3.3 | 2.9696 | V | ff | 2.4341 | 2.9696 | met on the schematic |
+| largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter with vref held at 0 V and the supply, vcm and ibias up, 3 ms after the supply ramp | at most 3.3 | 3.0186 | V | ff | 2.4341 | 3.0186 | met on the schematic |
 | sign changes of the OTA output against Va, with the loop broken and Va swept from vss to vdd | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.295 | deg | ss | 77.295 | 83.119 | met on the schematic |
+| phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.384 | deg | ss | 77.384 | 83.113 | met on the schematic |
 <!-- end of results -->
 
-Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS. The noise row at ff, 118.0 uV on the extracted core1, is 2 uV under the specification's 120 uV. The stretch noise row (80 uV) is met only at ss (77.8 uV), and the stretch THD row (-65 dBc) at every corner. The Verilog-A model agrees with the transistors within 0.18 to 0.20 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows: the stretch noise row, the X1 - X2 noise density of finding T1 and the start-up decks' run time (177 s at ff under the load of that run, against 2 minutes). `doc/failures.md` records each design failure with its cause and fix.
+Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The noise row at ff, 118.0 uV on the extracted core1, is 2 uV under the specification's 120 uV. The stretch noise row (80 uV) is met only at ss (77.8 uV), and the stretch THD row (-65 dBc) at every corner. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.43 to 2.97 V) and with vref absent (2.43 to 3.02 V), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.798 to 0.845 mA over the corners. In the idd bench of that run the vcm pin takes 9.7 to 10.0 uA and the vref pin 9.0 to 11.2 uA, and the servo bench gives k of 3.67 at tt, 4.21 at ss, 2.17 at ss_hot and 6.01 at ff, with Va of 2.39 to 2.68 V and Vb at 2.88 V, so each input leg is loaded by 3.5 kohm at ff to 9.8 kohm at ss_hot. The Verilog-A model agrees with the transistors within 0.18 to 0.19 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows, among them the stretch noise row, the start-up decks' run time and the revision 4 work not yet built. `doc/failures.md` records each design failure with its cause and fix.
 
 The extracted core re-derives CpZ. In the CI run of 3c361b0, Magic's extraction of core1 adds 0.21 pF of wiring at Z1+ and 0.23 pF at Z1-, so CpZ is about 12.45 pF against 12.25 pF in the DCVC alone (`signoff sim` of dcvc1 at tt on 9ce3b78), and eight 107 um cap_cmim units (137.5 pF) leave each Z node at 150.0 pF. C-hat is therefore unchanged. The wire estimates of the schematic core1, used by the thd and margin benches, now carry the extracted wiring.
 
@@ -133,7 +137,7 @@ Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signo
 make datasheet
 ```
 
-Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which took 16.4 minutes on 8 cores in the CI run of f47ee6e. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time. On f451ac7 each corner took 58 to 81 s, as doc/plots.txt records.:
+Where no run exists yet, as in a fresh clone, it draws the layout and runs `signoff run signoff/redtow.toml` first, which took 16.4 minutes on 8 cores in the CI run of f47ee6e. The plots are redrawn only by hand, with the ac, noise and thd benches at every corner, four at a time. On f451ac7 each corner took 58 to 81 s, as doc/plots.txt records:
 
 ```
 make plots

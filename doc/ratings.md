@@ -28,6 +28,6 @@ With vref absent at 3.6 V and 105 C, a state outside the four corners, the servo
 | largest \|Vgs\| or \|Vgd\| over the eight presets | 3.60 V |
 | device | DCVC1 XMDA, gate on the return sense node s at vdd, drain on vss |
 | when | 10.1 us, at the end of the supply ramp, with Va and every Z node preset high |
-| others at the same level | DCVC2 XMDA in that preset, and the buffer level shifts XMPOB and XMNOB of both DCVCs with Va and every Z node preset low |
+| others at the same level | DCVC2 XMDA in that preset, and the buffer level shifts XMPOB and XMNOB of both DCVCs with the Z nodes preset low or split |
 
-These figures come from `make oxide-startup` on commit ce2d714.
+These figures come from `make oxide-startup` on commit 51b2594, and the same run on ce2d714 gave the same devices within 0.1 mV.
