@@ -240,4 +240,4 @@ Revision 3 as built was read once more as at a design review, with an operating 
      - ``make sim`` prints each figure beside the specification's limit with met or missed, and the corner's process, supply and temperature and the netlist it ran.
      - ``make sim CORNER=ss TRIM=0101`` on commit 58fd3cb prints f0 = 85.03 kHz as missed against 95 to 105 kHz and ends with "missed at ss: f0". tests/sim.test covers the limits and verdicts.
 
-In the CI run of commit 51b2594 every row named in this table is met at every corner: oxide_v at 2.43 to 2.97 V and oxide_v_noref at 2.43 to 3.02 V against 3.3 V, startup at 47.4 to 81.5 us, startup_live at 35.4 to 91.1 us, vref_late at 38.6 to 53.2 us and ibias_late at 65.8 to 82.8 us against 200 us, each run ending with the replica's X pair within 10 mV. The document "Device ratings" gives the device behind each oxide figure, the start-up transients (3.60 V for about a microsecond at the end of the supply ramp at ff, printed and not gated) and the vref-absent state at 3.6 V and 105 C, outside the corners, which stays open in signoff/pending.
+In the CI run of commit 51b2594 every row named in this table is met at every corner: oxide_v at 2.43 to 2.97 V and oxide_v_noref at 2.43 to 3.02 V against 3.3 V, startup at 47.4 to 81.5 us, startup_live at 35.4 to 91.1 us, vref_late at 38.6 to 53.2 us and ibias_late at 65.8 to 82.8 us against 200 us, each run ending with the replica's X pair within 10 mV. The document "Device ratings" gives the device behind each oxide figure, the start-up transients (3.60 V at the end of the supply ramp at ff, printed and not gated) and the vref-absent state at 3.6 V and 105 C, outside the corners, which stays open in signoff/pending.
