@@ -4,18 +4,24 @@ namespace eval simlib {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Read the corners of the limits file
-proc simlib::corners {{path ""}} {
+# Read the limits file, the project's copy unless a path is given
+proc simlib::limitsText {path what} {
     variable root
     if {$path eq ""} {
         set path [file join $root signoff redtow.limits.toml]
     }
     if {![file readable $path]} {
-        error "corner table $path is missing"
+        error "$what $path is missing"
     }
     set fh [open $path]
     set text [read $fh]
     close $fh
+    return [list $path $text]
+}
+
+# Read the corners of the limits file
+proc simlib::corners {{path ""}} {
+    lassign [limitsText $path "corner table"] path text
     set corners [dict create]
     set current ""
     foreach line [split $text \n] {
@@ -47,16 +53,7 @@ proc simlib::corners {{path ""}} {
 # Read the specification rows of the limits file as a list of dicts
 # Every line must be a table header, a key = value pair, a comment or blank, so a garbled file fails.
 proc simlib::limits {{path ""}} {
-    variable root
-    if {$path eq ""} {
-        set path [file join $root signoff redtow.limits.toml]
-    }
-    if {![file readable $path]} {
-        error "limits file $path is missing"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
+    lassign [limitsText $path "limits file"] path text
     set rows {}
     set current ""
     set number 0
@@ -163,6 +160,16 @@ proc simlib::spiceinit {folder} {
     return $folder
 }
 
+# Tell whether a name matches any of a list of glob patterns
+proc simlib::matches {name patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Turn the 'print all' of an operating point into .nodeset lines for the next decks.
 # Device-internal nodes and branch currents (names with '#') can't be set and are left out,
 # and so are the nodes that match a glob pattern of skip.
@@ -185,13 +192,7 @@ proc simlib::nodesets {printed deck {skip {}}} {
         if {[string first # $name] >= 0} {
             continue
         }
-        set skipped 0
-        foreach pattern $skip {
-            if {[string match $pattern $name]} {
-                set skipped 1
-            }
-        }
-        if {$skipped} {
+        if {[matches $name $skip]} {
             continue
         }
         if {![regexp {^[A-Za-z0-9_.]+$} $name]} {
@@ -300,13 +301,7 @@ proc simlib::hints {path patterns {skip {}}} {
         if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node] || [string match *#* $node]} {
             continue
         }
-        set skipped 0
-        foreach pattern $skip {
-            if {[string match $pattern $node]} {
-                set skipped 1
-            }
-        }
-        if {$skipped} {
+        if {[matches $node $skip]} {
             continue
         }
         foreach pattern $patterns {
