@@ -207,7 +207,7 @@ Revision 3 as built was read once more as at a design review, with an operating 
    * - U1
      - At ff and 3.6 V the rescue followers XMX1A, XMX2A, XMX1B and XMX2B of both DCVCs hold their drain on vdd with the gate near vss, Vgd = -3.52 V against the 3.3 V of the SG13G2 Process Specification (section 2.4). Six HV NMOS of each DCVC are drawn at L = 0.5 um, under the 0.6 um for which a rating is given. The trim pins drive switch gates straight from the pins, and with vref absent the DAC lifts the replica's x1 to vdd while its gates sit at vss.
      - blocks tape-out
-     - Each rescue pair's drains hang from a PMOS diode with a 1 uA bleed, 0.47 to 0.68 V under vdd at rest. The six HV NMOS go to L = 0.6 um with W/L kept. Each trim pin passes through an NMOS whose gate sits on a diode stack fed by the supply alone, 0.48 to 0.65 V under vdd, and the bit switches moved to the sources of the bit cells. Diodes from x1 to n and from p to x2 hold the replica's X pair near 1 V with vref absent.
+     - Each rescue pair's drains hang from a PMOS diode with a 1 uA bleed, 0.47 to 0.68 V under vdd at rest (operating points at the four corners on a8de1ce). The six HV NMOS go to L = 0.6 um with W/L kept. Each trim pin passes through an NMOS whose gate sits on a diode stack fed by the supply alone, 0.48 to 0.65 V under vdd (operating points at the four corners on ea8f358), and the bit switches moved to the sources of the bit cells. Diodes from x1 to n and from p to x2 hold the replica's X pair near 1 V with vref absent.
      - Own rows oxide_v and oxide_v_noref at every corner.
    * - U2
      - The DAC current is a fixed fraction of ibias and the replica voltage a fixed fraction of vref, so G and f0 scale as ibias/vref. A host that makes its 10 uA over a poly resistor moves f0 by about +20 % at 105 C and -14 % at -40 C with the code held.

@@ -36,7 +36,7 @@ test oxide-1.1 {every kit MOS kept with drain, gate and source in order, resisto
 
 test oxide-1.2 {missing listing} -body {
     oxide::devices [file join $cases no_such_listing.txt]
-} -returnCodes error -match glob -result {listing * is missing}
+} -returnCodes error -match glob -result {listing * is missing or unreadable}
 
 test oxide-1.3 {empty listing} -body {
     oxide::devices [file join $cases oxide_empty.txt]

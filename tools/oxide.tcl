@@ -1,5 +1,7 @@
 # Gate oxide voltage of every kit MOS
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval oxide {
     variable kinds {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
     variable ground {0 gnd}
@@ -11,25 +13,12 @@ namespace eval oxide {
     variable results {}
 }
 
-proc oxide::slurp {path what} {
-    if {![file readable $path]} {
-        error "$what $path is missing"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    if {[string trim $text] eq ""} {
-        error "$what $path is empty"
-    }
-    return $text
-}
-
 # Read the kit MOS of an expanded listing as device -> {kind drain gate source}
 # ngspice names the kit's inner device n.PATH.nsg13_hv_nmos, with the terminals in the order d g s b.
 # The listing cuts long lines, so a card too short to hold its model fails rather than drop a device.
 proc oxide::devices {path} {
     variable kinds
-    set text [slurp $path listing]
+    set text [wrdata::filled $path listing]
     set found [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*\d+\s*:\s*(\S.*)$} $line -> card]} {

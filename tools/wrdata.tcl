@@ -21,6 +21,15 @@ proc wrdata::slurp {path what} {
     return $text
 }
 
+# Read a whole file that must hold something, or fail naming what it should hold
+proc wrdata::filled {path what} {
+    set text [slurp $path $what]
+    if {[string trim $text] eq ""} {
+        error "$what $path is empty"
+    }
+    return $text
+}
+
 # Return the line number and words of every line that holds data
 proc wrdata::lines {path what} {
     set text [slurp $path $what]
