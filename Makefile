@@ -4,7 +4,7 @@ CORNER ?= tt
 TRIM ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout lvs pex model trim-map oxide-startup datasheet plots clean
+.PHONY: sim test unit signoff layout lvs pex model trim-map oxide-startup noise-split datasheet plots clean
 
 # whole filter on schematic transistors: AC, .noise and the 10 kHz transient, each figure beside its limit
 sim:
@@ -63,6 +63,11 @@ trim-map:
 # largest gate oxide voltage over the start-up presets at ff, printed and not gated
 oxide-startup: layout build/layout/core1_lvs.spice
 	signoff sim benches/ratings.toml oxide_startup --corner ff --samples 0 --out build/oxide_startup
+
+# integrated output noise by block from the noise bench's generators, at ff unless CORNER is given
+noise-split: CORNER = ff
+noise-split: build/layout/core1_lvs.spice
+	tclsh tools/noise_split.tcl --corner $(CORNER)
 
 SIGNOFF_RUN = build/signoff/redtow
 LAYOUT_RUN = build/signoff/core1

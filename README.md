@@ -131,6 +131,15 @@ make trim-map
 
 This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It took 9.5 minutes in the fresh CI clone of 3c361b0 and 14.6 minutes on 95f3a19 with other runs beside it. It keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
 
+Split the integrated output noise by block, at ff unless CORNER is given:
+
+```
+make noise-split
+make noise-split CORNER=tt
+```
+
+It runs the noise bench through `signoff sim` as the noise row does, with core1 extracted from build/layout/core1.gds, which `make layout` draws. The bench's noise deck is then run again with ngspice keeping every noise generator's spectrum, and the target stops if that rerun's spectrum differs from the bench's. Each generator is integrated from 100 Hz to 500 kHz with the noise row's integrator, and the powers are summed by block: DCVC1, Q1 and Q3 inside core1, DCVC2, Q2, Q4, the servo, the input resistors and the rest. Only the generators are summed, because the device totals that ngspice 45 gives the kit's OSDI models do not equal the sum of their own generators. The target also stops if the sum is more than 3 % from the noise row or if a block holds no generator. It prints the table and writes the document "Output noise by block" (doc/noise_split.md). It is not part of `make test`.
+
 Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signoff/redtow and the committed plots:
 
 ```
