@@ -649,6 +649,11 @@ proc noisesplit::format1 {value} {
     format %.1f $value
 }
 
+# Microvolts to one decimal, or to two digits below 1 uV
+proc noisesplit::formatUv {value} {
+    format [expr {$value >= 1 ? "%.1f" : "%.2g"}] $value
+}
+
 # Write the results as a Markdown page
 proc noisesplit::document {path facts lines top} {
     dict with facts {}
@@ -660,7 +665,7 @@ proc noisesplit::document {path facts lines top} {
     lappend out "|---|---|---|---|"
     foreach line $lines {
         lassign $line title rms share flicker
-        lappend out "| $title | [format %.3g $rms] | [format1 $share] | [expr {$flicker eq {} ? {} : [format1 $flicker]}] |"
+        lappend out "| $title | [formatUv $rms] | [format1 $share] | [expr {$flicker eq {} ? {} : [format1 $flicker]}] |"
     }
     lappend out ""
     lappend out "Flicker generators give [format1 $flickerShare] % of the total power. The generators sum to [format %.3f $sum] uV against the noise row's [format %.3f $row] uV, a difference of [format %+.2f $difference] %."
@@ -672,7 +677,7 @@ proc noisesplit::document {path facts lines top} {
     lappend out "|---|---|---|---|"
     foreach row $top {
         lassign $row label suffix power
-        lappend out "| $label | $suffix | [format %.3g [uv $power]] | [format1 [percent $power $total]] |"
+        lappend out "| $label | $suffix | [formatUv [uv $power]] | [format1 [percent $power $total]] |"
     }
     lappend out ""
     lappend out "Run it again with `make noise-split`, or `make noise-split CORNER=tt` at another corner."
@@ -744,7 +749,7 @@ proc noisesplit::main {argv} {
     puts [format $format block uV share% flicker%]
     foreach line $lines {
         lassign $line title rms share flicker
-        puts [format $format $title [format %.3g $rms] [format1 $share] [expr {$flicker eq {} ? {} : [format1 $flicker]}]]
+        puts [format $format $title [formatUv $rms] [format1 $share] [expr {$flicker eq {} ? {} : [format1 $flicker]}]]
     }
     puts [format "flicker share of the total: %.1f %%" $flickerShare]
     puts [format "sum of generators %.3f uV, noise row %.3f uV, difference %+.2f %%" $sum $row $difference]
