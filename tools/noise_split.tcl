@@ -670,7 +670,7 @@ proc noisesplit::document {path facts lines top} {
     lappend out ""
     lappend out "Flicker generators give [format1 $flickerShare] % of the total power. The generators sum to [format %.3f $sum] uV against the noise row's [format %.3f $row] uV, a difference of [format %+.2f $difference] %."
     lappend out ""
-    lappend out "The X followers are the devices of the X1 and X2 follower sections of the DCVC (XM1A, XM1AS, XR1AS, XM1AB, XR1AB, XM2A, XR2A, XM2AC and their X2 twins). In the extracted core1 they are found by their drain, source or resistor ends on the nets of those sections. The input resistors are the fixture's 100 ohm legs. The servo row holds every device under xdut.xservo, among them its own bias, vb_gen, the OTA, the trim DAC and the replica. Other holds the filter's bias block, the series resistance of the Z capacitors outside core1 and the high-ohm ties that the extraction adds to floating nets."
+    lappend out "The X followers are the devices of the X1 and X2 follower sections of the DCVC (XM1A, XM1AS, XR1AS, XM1AB, XR1AB, XM2A, XR2A, XM2AC and their X2 twins). In the extracted core1 they are found by their drain, source or resistor ends on the nets of those sections. The input resistors are the fixture's 100 ohm legs. The servo row holds every device under xdut.xservo, among them its own bias, vb_gen, the OTA, the trim DAC and the replica. Other holds the filter's bias block, the series resistance of the integrating capacitors and the high-ohm ties that signoff adds to floating nets of the extracted core1."
     lappend out ""
     lappend out "The largest generator kinds, each summed over its block, are:" ""
     lappend out "| Block | Generator | Noise (uV rms) | Share of the power (%) |"
