@@ -14,11 +14,14 @@ VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
 
-XSERVO vref ib t0 t1 t2 t3 vo va vb vdd 0 servo
+XSERVO vref ib t0 t1 t2 t3 vo va vasense vb vcm vdd 0 servo
 
-* Break the loop at the OTA output
+* Break the Va loop at the OTA output
 VI va vo dc 0 ac 1
 II 0 vo dc 0 ac 0
+
+* Break the k loop at its Va sense, a gate
+VK vasense va dc 0 ac 0
 
 * Load va and vb like the filter
 XQ1 vcm vcm vcm vcm va vb 0 quad
@@ -48,10 +51,14 @@ let g_us = 4*(gb - ga)*1e6
 let va_v = v(va)
 let vb_v = v(vb)
 let vpn_v = v(xservo.p) - v(xservo.n)
+let d_v = 1.6*v(vref) - v(vb)
+let target_v = v(xservo.xvb.vt)
+let va_ov_v = (k - 1)*(v(vb) - v(va))/2
 let servo_idd_ua = -i(vdd)*1e6
 let vsup = v(vdd)
 set vsupply = "$&vsup"
-print k g_us va_v vb_v vpn_v servo_idd_ua
+set correction = "$&d_v"
+print k g_us va_v vb_v d_v target_v va_ov_v vpn_v servo_idd_ua
 
 * Inject voltage, then current, at the break
 * The va decoupling sits past the break, so an inductor break would leave vo unloaded.
@@ -74,6 +81,30 @@ let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf/1e3
 let dc_gain_db = db(tmag[0])
 print pm_deg ugf_khz dc_gain_db
+
+* Inject at the k loop's Va sense, Va loop closed
+alter @vi[acmag] = 0
+alter @ii[acmag] = 0
+alter @vk[acmag] = 1
+ac dec 20 10 100meg
+let tk = -v(va)/v(vasense)
+let tkmag = mag(tk)
+let tkph = cph(tk)*180/pi
+let k_dc_gain_db = db(tkmag[0])
+let k_peak_db = db(vecmax(tkmag))
+print k_dc_gain_db k_peak_db
+
+* A correction resting at its bound leaves the k loop open, with no crossover to measure.
+if vecmax(tkmag) > 1
+  meas ac kugf when tkmag=1 fall=1
+  meas ac kphase_ugf find tkph at=kugf
+  let k_pm_deg = 180 + kphase_ugf
+  let k_ugf_khz = kugf/1e3
+  print k_pm_deg k_ugf_khz
+else
+  echo "k loop open: loop gain peaks at $&k_peak_db dB with d = $correction V"
+end
+alter @vk[acmag] = 0
 
 * Settle from va at vss, then at vdd
 alter VSW dc = 1

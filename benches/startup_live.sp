@@ -6,8 +6,10 @@
 .param start=1 refstart=1
 .param pva=0 zset=0
 * zset 0 all low, 1 all high, 2 each pair split with Z+ high, 3 each pair split with Z+ low
+* Vb and the k loop's integrator vk (d at its top when vk is high) take each pair of rails against Va once per Va preset
 .param pzp={(zset==1)+(zset==2)} pzn={(zset==1)+(zset==3)}
-.ic v(xdut.va)={pva*vdd} v(xdut.z1p)={pzp*vdd} v(xdut.z1n)={pzn*vdd} v(xdut.z2p)={pzp*vdd} v(xdut.z2n)={pzn*vdd}
+.param pvb={abs(pva-(zset>1))} pvk={abs(pva-(zset==1)-(zset==3))}
+.ic v(xdut.va)={pva*vdd} v(xdut.vb)={pvb*vdd} v(xdut.xservo.xvb.vk)={pvk*vdd} v(xdut.z1p)={pzp*vdd} v(xdut.z1n)={pzn*vdd} v(xdut.z2p)={pzp*vdd} v(xdut.z2n)={pzn*vdd}
 
 * Shunt every node and keep reltol at 1e-4, because railed presets with the supply up stopped with a time step too small at the bias pin.
 .option rshunt=1e12

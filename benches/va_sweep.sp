@@ -1,8 +1,9 @@
-Servo equilibria with the loop broken at Va
+Servo equilibria with each loop broken in turn
 .include ../circuits/servo.spice
 
 * Feed supplies and references
 VDD vdd 0 {vdd}
+VCM vcm 0 {vcm}
 VREF vref 0 1.8
 VBS bs 0 {vdd}
 IB bs ib 10u
@@ -13,9 +14,16 @@ VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
 
-* Force va apart from the OTA output
-XSERVO vref ib t0 t1 t2 t3 vo va vb vdd 0 servo
-VVA va 0 {vcm}
+XSERVO vref ib t0 t1 t2 t3 vo va vasense vb vcm vdd 0 servo
+
+* Force va apart from the OTA output, the k loop sensing the forced va
+* Resistors switch the breaks, because ngspice can alter them between sweeps.
+VVA vaforce 0 {vcm}
+RVA vaforce va 1m
+RCLOSE vo va 1e12
+VVS vsforce 0 {vcm}
+RVS vsforce vasense 1e12
+RSENSE va vasense 1m
 
 .control
 op
@@ -52,5 +60,36 @@ if $found_up > found
 end
 let va_cross = $va_up
 print crossings va_cross
+set va_found = "$&crossings"
+
+* Close the Va loop and force the k loop's sense instead
+alter rva = 1e12
+alter rclose = 1m
+alter rsense = 1e12
+alter rvs = 1m
+
+* Sweep the sense up and count the sign changes of va - vasense
+dc vvs 0 $vsupply 10m
+let d = v(va) - v(vasense)
+let last = length(d) - 1
+let first = last - 1
+let change = (d[1,$&last]*d[0,$&first] le 0)
+let found = mean(change)*length(change)
+echo "k loop rising sweep: $&found crossings"
+set found_up = "$&found"
+
+* Sweep the sense back down
+dc vvs $vsupply 0 -10m
+let d = v(va) - v(vasense)
+let last = length(d) - 1
+let first = last - 1
+let change = (d[1,$&last]*d[0,$&first] le 0)
+let found = mean(change)*length(change)
+echo "k loop falling sweep: $&found crossings"
+let pair_crossings = found
+if $found_up > found
+  let pair_crossings = $found_up
+end
+print pair_crossings
 .endc
 .end

@@ -3,7 +3,7 @@
 
 * bias and gate control
 Xbias ibias ibdcvc1 ibdcvc2 ibservo vdd vdd vdd vdd vss bias ; 10 uA to each DCVC and the servo, unused outputs tied to vdd draw nothing
-Xservo vref ibservo t0 t1 t2 t3 va va vb vdd vss servo ; vo tied to va closes the loop, the pins stay apart for the loop-break bench
+Xservo vref ibservo t0 t1 t2 t3 va va va vb vcm vdd vss servo ; vo and vasense tied to va close both loops, the pins stay apart for the loop-break benches
 
 * first integrator, V1 at bpp and bpn
 Xcore1 inp inn outp outn x11 x12 z1p z1n bpp bpn vcm va vb ibdcvc1 vdd vss core1 ; drawn core, DCVC1 with Q1 and Q3

@@ -1,5 +1,5 @@
 * Replica conductance servo
-.subckt servo vref ib t0 t1 t2 t3 vo va vb vdd vss
+.subckt servo vref ib t0 t1 t2 t3 vo va vasense vb vcm vdd vss
 
 * Bias the blocks
 XBIAS ib ibo ibp ibn ibv ibd vdd vdd vss bias ; one 10 uA output to each child, the sixth tied to vdd
@@ -36,7 +36,7 @@ XDAC t0 t1 t2 t3 ibd x2 x1 vdd vss trim_dac ; sources into x1 and sinks from x2,
 XOTA x2 x1 vo ibo vdd vss ota ; inp on x2 and inn on x1 give the loop its negative sign
 
 * Set the upper gate
-XVB vref vb ibv vdd vss vb_gen ; Vb = 1.6 vref = 2.88 V above the triode floor of every corner
+XVB vref vasense vcm vb ibv vdd vss vb_gen ; Vb = 1.6 vref - d, d set so the Va devices keep their triode margin
 
 * Decouple va and vb
 XC1 va vss cap_cmim w=75u l=75u ; 8.4 pF, three of them set the dominant pole of the loop

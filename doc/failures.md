@@ -169,3 +169,12 @@ The first ibias_late deck used the 2 us maximum step of the vref_late deck and s
 
 ## Time-step stops at the bias pin after the servo repairs
 The first sign-off run with the trim limiter, the replica clamp and the DCVC repairs together stopped two transients with a time step too small, both reported at the ibias pin: overload at ff at the burst release (225 us) and two presets of startup_live at ss near 70 us. Either servo change alone let overload at ff complete, so neither is a fault of the circuit. The bias pin is a diode node on a few device capacitances, driven by an ideal current source. The fixture now puts 2 pF on the pin, for the host's source and the pad, and both runs complete with the same figures as before (4.2 us and 91.1 us). The next run stopped ibias_late at ss the same way, 53 us after ibias arrived, and trials showed how fragile these points are: without the 2 pF, with 10 pF, with Sparse in place of KLU, with the replica clamp taken out or with 1 Gohm on the DAC's bit nodes, one failing run passed while another failed elsewhere, always with the time step at 1e-18 s and ngspice naming the bias pin. The overload stop at ff falls 11 ns before the burst's release ramp, a corner in a B source that ngspice does not know as a breakpoint. ibias_late now integrates by backward Euler (maxord = 1) and completes at every corner, while the other decks keep the second-order gear method under which they pass. The same run's model bench met its own stop: seeding the trim DAC's leakage-held nodes from the transistor run sent gmin stepping at ss to a transient operating point out of regulation, so the model and trim-map benches now leave those nodes unseeded.
+
+## k loop wound up past its steering range
+The first k loop steered the correction current with a weak-inversion pair that switched over 0.15 V of the integrator node vk, and integrated on 20 pF. Its crossover was 2.3 kHz at tt, and vk ran to either rail while Va slewed, so the servo bench took 298 us to settle from Va at vdd. The steering pair now works in strong inversion and switches over 0.67 V either side of the target, most of the swing vk has, on 2.8 pF. Both start-up directions settle within 81 us in the servo bench at every corner.
+
+## k loop steered against its mirror diode
+The second cut compared vk with the first stage's mirror diode. At ss that diode sits at 1.70 V, so vk had to fall to 1.44 V and put the output device into triode, and the loop gain dropped to 9.5 dB. The steering pair now compares vk with the target voltage, which sits near the middle of vk's swing at every corner.
+
+## k loop railed at ff
+With 1.67 uA of correction current the largest correction was 0.30 V on nominal rhigh but 0.25 V at ff, where rhigh is low. The loop at ff needs 0.27 V, so it railed, the loop gain fell to -55 dB and Va stayed 17 mV above the target. A 2 uA tail gives 0.36 V nominal and 0.30 V at ff.
