@@ -241,3 +241,43 @@ Revision 3 as built was read once more as at a design review, with an operating 
      - ``make sim CORNER=ss TRIM=0101`` on commit 58fd3cb prints f0 = 85.03 kHz as missed against 95 to 105 kHz and ends with "missed at ss: f0". tests/sim.test covers the limits and verdicts.
 
 In the CI run of commit 51b2594 every row named in this table is met at every corner: oxide_v at 2.43 to 2.97 V and oxide_v_noref at 2.43 to 3.02 V against 3.3 V, startup at 47.4 to 81.5 us, startup_live at 35.4 to 91.1 us, vref_late at 38.6 to 53.2 us and ibias_late at 65.8 to 82.8 us against 200 us, each run ending with the replica's X pair within 10 mV. The document "Device ratings" gives the device behind each oxide figure, the start-up transients (3.60 V at the end of the supply ramp at ff, printed and not gated) and the vref-absent state at 3.6 V and 105 C, outside the corners, which stays open in signoff/pending.
+
+Review of revision 4
+--------------------
+
+Revision 4 of the plan (device ratings, the k loop on Vb and power-down) was read as at a design review, with each case worked by hand. K2 to K4 concern power-down, which is not built yet, so they stand open in ``signoff/pending`` under ``power_down`` and are carried by that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A slow k loop that builds Vb from zero misses the 200 us start-up rows. At tt the Va servo regulates only once Vb passes 2.46 V, and a loop ten times slower than the servo with a weak-inversion amplifier would take about 1.1 ms to slew Vb there.
+     - blocks start-up
+     - vb_gen keeps its 1.6 vref regulator as the fast ceiling, and the k loop only subtracts a bounded correction d from it. The integrator is referred to the target voltage, so d starts near 0.15 V at power-up, and the steering pair spans most of the integrator's swing, so it cannot wind up far. The k loop crosses over three to four times below the servo.
+     - Rows startup and startup_live, whose presets now put Vb and the k loop's integrator at either rail as well as Va and the Z nodes. Own rows k_loop_pm (tt, ss, ff) and pair_crossings (30 samples, every corner). The wake row of the power-down work.
+   * - K2
+     - A static-input limiter whose gate sits at Vb overstresses itself and latches power-down: with Vb at vss its gate is at 0 V and its drain at 3.6 V, and an internal pd node that starts high holds Vb at vss.
+     - blocks power-down
+     - Limiter gates from a level that only the supply sets, a weak pull-down on the internal pd node, and a start-up case with that node preset high. The trim limiter already works this way.
+     - Power-down work (``power_down`` in ``signoff/pending``): oxide_v in power-down and the wake row.
+   * - K3
+     - Cutting bias in power-down puts the supply across NMOS gates under PMOS diodes, for example the trim DAC's off bit switches at ff.
+     - blocks power-down
+     - Park the nodes: NMOS mirror gates near 0.3 V, PMOS gates near vdd - 0.3 V, trim gates at a mid level.
+     - Power-down work: oxide_v in power-down at every corner and at 3.6 V and 105 C.
+   * - K4
+     - An ibias pin that stops taking current in power-down is pulled to vdd by the host's source, and the bias diodes then see 3.6 V.
+     - blocks power-down
+     - The pin keeps sinking its 10 uA into its diode, and the copies stop on their output side.
+     - Power-down work: oxide_v and idd_pd with ibias applied.
+   * - K5
+     - With vref absent the servo drives Va to vss while the trim DAC lifts the replica's x1 toward vdd, so replica devices see up to 3.6 V.
+     - degrades reliability
+     - Diodes from x1 to n and from p to x2 clamp the replica's X pair, with 0.1 V across them in operation.
+     - Own row oxide_v_noref at every corner.

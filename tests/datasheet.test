@@ -291,6 +291,38 @@ test datasheet-6.12 {README without its pin table} -setup {
 } -returnCodes error -match glob -result "*README.md has no Pins section"
 
 file delete -force $scratch
+test datasheet-servo-1 {servo operating point with the k loop active and open} -body {
+    datasheet::servoPoints [file join $cases redtow] {{name tt} {name ss}}
+} -result {| Corner | k | Va (V) | Vb (V) | d (V) | k loop target (V) | Va overdrive (V) | Va servo phase margin (deg) | k loop phase margin (deg) | k loop crossover (kHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.03 | 2.466 | 2.781 | 0.099 | 2.466 | 0.320 | 64.3 | 69.1 | 17.8 |
+| ss | 2.17 | 2.394 | 2.880 | 0.000 | 2.537 | 0.284 | 84.7 | open, loop gain at most -55.9 dB | none |}
+
+test datasheet-servo-2 {servo log missing at a corner} -body {
+    datasheet::servoPoints [file join $cases redtow] {{name tt} {name ff}}
+} -returnCodes error -match glob -result {*servo*ff*}
+
+test datasheet-servo-3 {servo figure that is no number} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec servo tt run.log] {^va_v = .*$} {va_v = 2.4e}
+} -body {
+    datasheet::servoPoints $run {{name tt}}
+} -returnCodes error -result "[file join $scratch redtow spec servo tt run.log]: va_v = '2.4e' is not a number"
+
+test datasheet-servo-4 {k loop with neither a margin nor an open note} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec servo tt run.log] {^k_pm_deg = .*$} {}
+} -body {
+    datasheet::servoPoints $run {{name tt}}
+} -returnCodes error -match glob -result {*neither a k loop phase margin nor an open k loop}
+
+test datasheet-servo-5 {servo log without Vb} -setup {
+    set run [scratchRun]
+    rewrite [file join $run spec servo ss run.log] {^vb_v = .*$} {}
+} -body {
+    datasheet::servoPoints $run {{name ss}}
+} -returnCodes error -match glob -result {*gives no vb_v}
+
 test datasheet-trim-1 {trim map: run, sigma and held codes} -body {
     set map [datasheet::trimMap [file join $cases trim_map.csv]]
     list [dict get $map commit] [dict get $map sigma] [llength [dict get $map rows]] [lrange [lindex [dict get $map held] 1] 0 2]

@@ -603,6 +603,52 @@ proc datasheet::perCorner {path corners rows} {
     join $lines \n
 }
 
+# Tabulate the servo bench's operating point at every corner from its logs
+# A k loop whose correction rests at a bound has no crossover, and its log says so instead.
+proc datasheet::servoPoints {run corners} {
+    set names {k va_v vb_v d_v target_v va_ov_v pm_deg k_pm_deg k_ugf_khz}
+    set lines [list "| Corner | k | Va (V) | Vb (V) | d (V) | k loop target (V) | Va overdrive (V) | Va servo phase margin (deg) | k loop phase margin (deg) | k loop crossover (kHz) |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        set corner [dict get $corner name]
+        set path [file join $run spec servo $corner run.log]
+        set found [dict create]
+        set open ""
+        foreach line [split [slurp $path "servo bench log at $corner"] \n] {
+            if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && $name in $names} {
+                if {![string is double -strict $value]} {
+                    error "$path: $name = '$value' is not a number"
+                }
+                dict set found $name $value
+            } elseif {[regexp {^k loop open: loop gain peaks at (\S+) dB} $line -> peak]} {
+                if {![string is double -strict $peak]} {
+                    error "$path: k loop peak gain '$peak' is not a number"
+                }
+                set open $peak
+            }
+        }
+        foreach name [lrange $names 0 6] {
+            if {![dict exists $found $name]} {
+                error "$path gives no $name"
+            }
+        }
+        set line "| $corner | [format %.2f [dict get $found k]]"
+        foreach name {va_v vb_v d_v target_v va_ov_v} {
+            append line " | [format %.3f [dict get $found $name]]"
+        }
+        append line " | [format %.1f [dict get $found pm_deg]]"
+        if {[dict exists $found k_pm_deg] && [dict exists $found k_ugf_khz] && $open eq ""} {
+            append line " | [format %.1f [dict get $found k_pm_deg]] | [format %.1f [dict get $found k_ugf_khz]] |"
+        } elseif {$open ne "" && ![dict exists $found k_pm_deg]} {
+            append line " | open, loop gain at most [format %.1f $open] dB | none |"
+        } else {
+            error "$path gives neither a k loop phase margin nor an open k loop"
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
 # Describe core1's drawn area from its own sign-off run
 proc datasheet::layoutText {run} {
     set report [report [file join $run report.json]]
@@ -640,6 +686,7 @@ proc datasheet::generate {options} {
         @CORNERS@ [cornerText [dict get $config corners]] @TABLE@ [tableText $rows] \
         @OPEN@ [openText $rows] @PLOTS@ [plotsText [plots [file join $doc plots.txt]] $doc] \
         @TRIM@ [trimText $doc] @LAYOUT@ [layoutText $layout] \
+        @SERVO@ [servoPoints $run [dict get $config corners]] \
         @SUPPLY@ [perCorner [file join $run spec values.csv] [dict get $config corners] \
             {idd_corners "Supply current (mA)" oxide_v "Largest gate oxide voltage, settled (V)" \
             oxide_v_noref "The same with vref absent (V)"}]]
