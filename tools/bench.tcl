@@ -47,7 +47,8 @@ proc bench::setup {argv} {
 }
 
 # Compose a deck from the header, the cells and a bench body
-proc bench::deck {options body overrides code} {
+# Lines of tail follow the body, so a .param there overrides the body's own.
+proc bench::deck {options body overrides code {tail {}}} {
     variable root
     variable leaves
     variable parents
@@ -100,16 +101,16 @@ proc bench::deck {options body overrides code} {
         }
         lappend lines $line
     }
-    lappend lines ".param code=$code" .end
+    lappend lines {*}$tail ".param code=$code" .end
     return [join $lines \n]\n
 }
 
 # Run one deck in the run folder
-proc bench::simulate {options body overrides code tag} {
+proc bench::simulate {options body overrides code tag {tail {}}} {
     set dir [dict get $options dir]
     set deck [file join $dir $tag.sp]
     set fh [open $deck w]
-    puts -nonewline $fh [deck $options $body $overrides $code]
+    puts -nonewline $fh [deck $options $body $overrides $code $tail]
     close $fh
     set pwd [pwd]
     cd $dir
