@@ -221,7 +221,7 @@ proc swing::thd {options code amplitude} {
         error "the input at the pins is [format %.1f $input] mVpp at $amplitude mVpp asked"
     }
     set value [dict get $result thd_dbc]
-    puts "[dict get $options corner]: $amplitude mVpp, THD [format %.2f $value] dBc"
+    puts "$amplitude mVpp, THD [format %.2f $value] dBc"
     return $value
 }
 
@@ -260,7 +260,7 @@ proc swing::job {corner dir values} {
     if {$values eq ""} {
         set out [file join $dir noise]
         set log [file join $dir noise.log]
-        puts "$corner: signoff sim noise"
+        puts "signoff sim noise"
         set status [catch {exec signoff sim [file join $root signoff redtow.toml] noise --corner $corner \
             --samples 0 -j 1 --out $out > $log 2>@1} message]
         set values [file join $out spec values.csv]
@@ -269,7 +269,7 @@ proc swing::job {corner dir values} {
         }
     }
     set noise [noise $values $corner]
-    puts "$corner: noise [format %.3f $noise] uV from $values"
+    puts "noise [format %.3f $noise] uV from $values"
 
     # Trim code at 27 C and 3.3 V, then one seed at the corner
     set options [options $corner [file join $dir thd]]
@@ -279,7 +279,7 @@ proc swing::job {corner dir values} {
     set result [search [list swing::thd $options $code] $start $step $resolution $ceiling $limit]
     set edge [edge $result $steep]
     set largest [dict get $result largest]
-    puts "$corner: swing $largest mVpp, edge $edge"
+    puts "swing $largest mVpp, edge $edge"
 
     # Nodes at the swing and two coarse steps past it
     set vdd [dict get [simlib::corner $corner] vdd]
