@@ -128,6 +128,29 @@ test least-garbled {a garbled or empty set fails} -body {
         [catch {swing::least {}} second] [string match {*no corner*} $second]
 } -result {1 1 1 1}
 
+test tightest-order {the node nearest a rail is found in either order} -body {
+    list [swing::tightest {outp {0.9 1.5 0.9} lpo {0.15 0.8 0.15}}] \
+        [swing::tightest {lpo {0.15 0.8 0.15} outp {0.9 1.5 0.9}}] \
+        [swing::tightest {upo {1.6 3.2 0.1} lpo {0.15 0.8 0.15}}]
+} -result {{lpo 0.15} {lpo 0.15} {upo 0.1}}
+
+test tightest-garbled {a garbled room or no node fails} -body {
+    list [catch {swing::tightest {outp {0.9 1.5 x}}} first] [string match *number* $first] \
+        [catch {swing::tightest {}} second] [string match {*no node*} $second]
+} -result {1 1 1 1}
+
+test harshest-known {harmonic voltage is the peak times the THD, so a quiet virtual ground loses} -body {
+    set pairs {x1 {0.0001 -30.0} out {0.5 -60.0} gate {0.8 -50.0}}
+    lassign [swing::harshest $pairs] pair harmonic
+    list $pair [format %.3f $harmonic] [lindex [swing::harshest {out {0.5 -60.0} gate {0.8 -70.0}}] 0] \
+        [lindex [swing::harshest {gate {0.8 -70.0} out {0.5 -60.0}}] 0]
+} -result {gate 2.530 out out}
+
+test harshest-garbled {a garbled pair or no pair fails} -body {
+    list [catch {swing::harshest {out {0.5 n/a}}} first] [string match *numbers* $first] \
+        [catch {swing::harshest {}} second] [string match {*no pair*} $second]
+} -result {1 1 1 1}
+
 test extremes-span {lowest and highest over the last span only} -body {
     set found [swing::extremes [file join $cases swing_nodes.txt] 1.2e-4]
     list [dict keys $found] [dict get $found z1p] [dict get $found outp]

@@ -177,6 +177,44 @@ proc swing::least {swings} {
     return $best
 }
 
+# Node with the least room to a rail, as {node room}
+proc swing::tightest {rooms} {
+    if {![dict size $rooms]} {
+        error "no node to judge"
+    }
+    set best ""
+    dict for {node span} $rooms {
+        set room [lindex $span 2]
+        if {![finite $room]} {
+            error "room at $node is '$room', not a number"
+        }
+        if {$best eq "" || $room < [lindex $best 1]} {
+            set best [list $node $room]
+        }
+    }
+    return $best
+}
+
+# Pair with the most harmonic voltage, its fundamental peak times its THD, as {pair mV}
+# Harmonic voltage rather than THD, because a virtual ground has a large THD of almost nothing.
+proc swing::harshest {pairs} {
+    if {![dict size $pairs]} {
+        error "no pair to judge"
+    }
+    set best ""
+    dict for {pair figures} $pairs {
+        lassign $figures amplitude thd
+        if {![finite $amplitude] || ![finite $thd]} {
+            error "pair $pair has amplitude '$amplitude' and THD '$thd', not numbers"
+        }
+        set harmonic [expr {$amplitude * 1e3 * 10 ** ($thd / 20.0)}]
+        if {$best eq "" || $harmonic > [lindex $best 1]} {
+            set best [list $pair $harmonic]
+        }
+    }
+    return $best
+}
+
 # Lowest and highest value of every signal over the last time span of a transient, as name -> {low high}
 proc swing::extremes {path span} {
     lassign [thd::load $path] times signals
@@ -386,6 +424,13 @@ proc swing::report {path results failures commit} {
         # Nodes either side of the edge
         set probes [dict get $result probes]
         set amplitudes [lsort -integer [dict keys $probes]]
+        set words {}
+        foreach amplitude $amplitudes {
+            lassign [harshest [dict get $probes $amplitude pairs]] pair harmonic
+            lassign [tightest [dict get $probes $amplitude rooms]] node room
+            lappend words "at $amplitude mVpp the pair with the most harmonic voltage is $pair ([format %.2f $harmonic] mV) and the node nearest a rail is $node ([format %.3f $room] V)"
+        }
+        lappend lines "At $corner, [join $words {, and }]." ""
         lappend lines "Differential pairs at $corner, THD in dBc and amplitude in mV peak:" "" \
             "| Pair | [join [lmap amplitude $amplitudes {string cat "THD at $amplitude mVpp"}] { | }] | [join [lmap amplitude $amplitudes {string cat "peak at $amplitude mVpp"}] { | }] |" \
             "|---|[string repeat ---| [expr {2 * [llength $amplitudes]}]]"
