@@ -61,13 +61,16 @@ trim-map:
 	tclsh tools/trim_map.tcl
 
 # largest 10 kHz input at -55 dBc THD and its dynamic range at every corner, written to doc/swing.md
+# The noise bench runs on core1's drawn GDS, which is drawn only where it is missing.
 CORNERS ?= tt ss ss_hot ff
 NOISE ?=
-swing:
+swing: build/layout/core1_lvs.spice
+	@test -f build/layout/core1.gds || $(MAKE) layout
 	tclsh tools/swing.tcl --corners "$(CORNERS)" $(if $(NOISE),--noise $(NOISE))
 
 # differential output from vdd, vcm and vref over ten mismatch samples at tt, printed and not gated
-rejection: layout build/layout/core1_lvs.spice
+rejection: build/layout/core1_lvs.spice
+	@test -f build/layout/core1.gds || $(MAKE) layout
 	signoff sim signoff/redtow.toml rejection --corner tt --samples 10 -j 2 --out build/rej
 	tclsh tools/rejection.tcl build/rej/spec/rejection tt 10
 
