@@ -131,6 +131,39 @@ make trim-map
 
 This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It took 9.5 minutes in the fresh CI clone of 3c361b0 and 14.6 minutes on 95f3a19 with other runs beside it. It keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
 
+Find the largest 10 kHz input that keeps THD at -55 dBc or under, and the dynamic range it gives, at every corner:
+
+```
+make swing
+make swing CORNERS="tt ff" NOISE=build/signoff/redtow/spec/values.csv
+```
+
+At each corner the trim code is chosen as in the thd bench, and the thd bench is then run with the differential input raised from 400 mVpp in 50 mVpp steps until THD is above -55 dBc. The step that crosses the limit is halved down to 10 mVpp. The dynamic range is 20 log10 of the swing in rms over the integrated output noise, which the noise bench gives at the same corner through `signoff sim` unless NOISE names a values.csv that holds the noise row of each corner. The edge is called a jump where THD grows faster than 6 dB per dB of amplitude over the crossing step, and the internal nodes are probed at the swing and 100 mVpp above it. Two corners run at a time in build/swing, and doc/swing.md receives the results. The target fails if any corner failed. The four corners took 11.9 minutes on 0f5f4b3.
+
+| Corner | Swing (mVpp) | Edge | Noise (uV) | Dynamic range (dB) |
+|---|---|---|---|---|
+| tt | 1060 | smooth | 95.0 | 71.9 |
+| ss | 900 | jump | 77.8 | 72.2 |
+| ss_hot | 830 | smooth | 80.9 | 71.2 |
+| ff | 1030 | smooth | 118.0 | 69.8 |
+
+At tt, ss_hot and ff THD grows by 1.7 to 2.6 dB per dB of amplitude up to the limit, close to the 2 dB per dB of a third-order term. At ss it rises from -55.05 dBc at 900 mVpp to -54.05 at 910 and -27.0 at 950 mVpp, because DCVC2's output buffers clip. The gate of each buffer's PMOS sink (XMPOP and XMNOP, nodes lpo and lno) is 0.10 V above vss at the lowest output voltage at 900 mVpp and reaches vss at 1000 mVpp, where the outputs go no lower than 0.90 V and THD is -17 dBc. With its gate on vss the sink's Vsg can be no larger than the output voltage, which at -40 C on the slow process is too little to pull the output lower. The smallest swing, 830 mVpp at ss_hot, is still twice the 400 mVpp of the pin table.
+
+Measure how much of vdd, vcm and vref reaches the differential output over ten mismatch samples at tt:
+
+```
+make rejection
+```
+
+benches/rejection.sp applies 1 V of AC to vdd, then vcm, then vref, with the other two quiet, and prints 20 log10(1/|v(outp) - v(outn)|) at 1, 10 and 100 kHz as psrr_1k_db to vrefrr_100k_db, and the least of the nine as rejection_db. The trim pins that are high carry the supply's AC too, as pins tied to vdd would. The target runs it with `signoff sim` in build/rej and prints one row a sample with the worst figure. The design target is 60 dB, and no row gates it yet. `make rejection` on 34ca4fc gave these worst figures, and every sample misses 60 dB:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst (dB) | 34.3 | 31.2 | 26.8 | 32.0 | 40.0 | 25.0 | 32.2 | 35.0 | 25.7 | 25.9 |
+| source and frequency | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vref, 1 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 1 kHz | vcm, 100 kHz | vcm, 100 kHz |
+
+The worst of all is 25.0 dB, vcm at 100 kHz in sample 6. Over the ten samples vdd is rejected by 51.4 to 81.7 dB, vcm by 25.0 to 60.9 dB and vref by 32.0 to 69.4 dB. Without mismatch the same deck gives 55.9 dB at worst (vcm at 100 kHz), and 74.8 dB with core1 on its schematic too (`signoff sim` with and without --schematic on 34ca4fc). Even the schematic is not exactly symmetric, because core1's wire estimates from the extracted layout differ by 20 fF between its halves, and its vcm figure falls by 14 to 20 dB a decade (108.5, 88.9 and 74.8 dB at 1, 10 and 100 kHz).
+
 Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signoff/redtow and the committed plots:
 
 ```
