@@ -4,7 +4,7 @@ CORNER ?= tt
 TRIM ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout lvs pex model trim-map oxide-startup noise-split datasheet plots clean
+.PHONY: sim test unit signoff layout lvs pex model trim-map swing rejection oxide-startup noise-split datasheet plots clean
 
 # whole filter on schematic transistors: AC, .noise and the 10 kHz transient, each figure beside its limit
 sim:
@@ -59,6 +59,20 @@ model:
 # f0 of every trim code on the DCVC model at every corner, -40 to 105 C and the servo OTA offset
 trim-map:
 	tclsh tools/trim_map.tcl
+
+# largest 10 kHz input at -55 dBc THD and its dynamic range at every corner, written to doc/swing.md
+# The noise bench runs on core1's drawn GDS, which is drawn only where it is missing.
+CORNERS ?= tt ss ss_hot ff
+NOISE ?=
+swing: build/layout/core1_lvs.spice
+	@test -f build/layout/core1.gds || $(MAKE) layout
+	tclsh tools/swing.tcl --corners "$(CORNERS)" $(if $(NOISE),--noise $(NOISE))
+
+# differential output from vdd, vcm and vref over ten mismatch samples at tt, printed and not gated
+rejection: build/layout/core1_lvs.spice
+	@test -f build/layout/core1.gds || $(MAKE) layout
+	signoff sim signoff/redtow.toml rejection --corner tt --samples 10 -j 2 --out build/rej
+	tclsh tools/rejection.tcl build/rej/spec/rejection tt 10
 
 # largest gate oxide voltage over the start-up presets at ff, printed and not gated
 oxide-startup: layout build/layout/core1_lvs.spice
