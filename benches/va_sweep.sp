@@ -16,6 +16,10 @@ VT0 t0 0 0
 
 XSERVO vref ib t0 t1 t2 t3 vo va vasense vb vcm vdd 0 servo
 
+* Shunt every node, because with Va forced above 3 V and the correction at its top, ff sample 11
+* failed every sweep point from 3.04 V up and fell back to a transient op at each.
+.options rshunt=1e12
+
 * Force va apart from the OTA output, the k loop sensing the forced va
 * Resistors switch the breaks, because ngspice can alter them between sweeps.
 VVA vaforce 0 {vcm}

@@ -178,3 +178,6 @@ The second cut compared vk with the first stage's mirror diode. At ss that diode
 
 ## k loop railed at ff
 With 1.67 uA of correction current the largest correction was 0.30 V on nominal rhigh but 0.25 V at ff, where rhigh is low. The loop at ff needs 0.27 V, so it railed, the loop gain fell to -55 dB and Va stayed 17 mV above the target. A 2 uA tail gives 0.36 V nominal and 0.30 V at ff.
+
+## Sweep points failed with the k loop in
+With the k loop added, va_sweep at ff sample 11 failed to converge at every point of the rising sweep from Va = 3.04 V up, where the correction sits at its top and Vb at 2.57 V, and ngspice fell back to gmin stepping, source stepping and then a transient op at each point. The run took over 5 minutes instead of about 9 s. More Newton iterations (itl2 = 500) and node hints on the k loop did not help. A 1 Tohm shunt at every node, as the start-up decks have, ends the failures, and the sample runs in 9.3 s with one crossing in each sweep.
