@@ -12,7 +12,8 @@
 .ic v(xdut.va)={pva*vdd} v(xdut.vb)={pvb*vdd} v(xdut.xservo.xvb.vk)={pvk*vdd} v(xdut.z1p)={pzp*vdd} v(xdut.z1n)={pzn*vdd} v(xdut.z2p)={pzp*vdd} v(xdut.z2n)={pzn*vdd}
 
 * Shunt every node and keep reltol at 1e-4, because railed presets with the supply up stopped with a time step too small at the bias pin.
-.option rshunt=1e12
+* A tighter truncation error, because with the k loop in, ss stopped there once more at 73.6 us while DCVC2's X return slewed.
+.option rshunt=1e12 trtol=3
 * KLU, because Sparse runs the extracted core's coupling capacitors five times slower
 .options klu
 

@@ -47,6 +47,7 @@ XM20 vk ka vdd vdd sg13_hv_pmos w=4u l=10u ; matched to XM19
 
 * Integrate the error
 XC2 vk vt cap_cmim w=43.5u l=43.5u ; 2.8 pF against the target, so vk starts at vt and d near 0.15 V
+XM25 vdd vt vk vss sg13_hv_nmos w=1u l=4u ; holds vk within a threshold of vt when va falls away, which would leave vk at vss and 3.3 V across XM20
 
 * Steer the correction into the tap
 XM21 kp vk ctail vss sg13_hv_nmos w=1u l=12u ; strong inversion steers the tail over 0.67 V either side of vt, most of the swing of vk, so vk winds up little past it

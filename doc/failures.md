@@ -180,4 +180,13 @@ The second cut compared vk with the first stage's mirror diode. At ss that diode
 With 1.67 uA of correction current the largest correction was 0.30 V on nominal rhigh but 0.25 V at ff, where rhigh is low. The loop at ff needs 0.27 V, so it railed, the loop gain fell to -55 dB and Va stayed 17 mV above the target. A 2 uA tail gives 0.36 V nominal and 0.30 V at ff.
 
 ## Sweep points failed with the k loop in
-With the k loop added, va_sweep at ff sample 11 failed to converge at every point of the rising sweep from Va = 3.04 V up, where the correction sits at its top and Vb at 2.57 V, and ngspice fell back to gmin stepping, source stepping and then a transient op at each point. The run took over 5 minutes instead of about 9 s. More Newton iterations (itl2 = 500) and node hints on the k loop did not help. A 1 Tohm shunt at every node, as the start-up decks have, ends the failures, and the sample runs in 9.3 s with one crossing in each sweep.
+With the k loop added, va_sweep at ff sample 11 failed to converge at every point of the rising sweep from Va = 3.04 V up, where the correction sits at its top and Vb at 2.57 V, and ngspice fell back to gmin stepping, source stepping and then a transient op at each point. The run took over 5 minutes instead of about 9 s. More Newton iterations (itl2 = 500) and node hints on the k loop did not help. In the same run the failed points gave 3 crossings in ss sample 30 (the Va sweep) and ss sample 2 (the sense sweep). A 1 Tohm shunt at every node, as the start-up decks have, ends the failures. Each of the three samples then runs in about 9 s with one crossing in every sweep.
+
+## Integrator at vss with vref absent
+With vref absent at ff, Va falls to 0.18 V, the k loop's input pair turns fully to the target side, and its tail pulled the integrator node vk down to vss. The mirror output XM20 then had its gate 0.26 V under vdd and its drain at vss, 3.34 V (row oxide_v_noref). An NMOS from vdd with its gate on the target voltage now holds vk within a threshold of vt, below the range the loop uses, and is off in operation.
+
+## More X follower current did not lower the noise
+With the k loop in, the noise is 80.9 uV at ss_hot, where the 2.88 V ceiling leaves d at 0 and k at 2.17, and 84.7 uV at ff (run of 169db12). A schematic trial raised the standing current of every X follower, its sink and its pull-up by 1.5 times in both DCVCs, with the degeneration drops kept (sinks 140 to 210 um, their resistors 7 to 10.5 um wide, pull-ups and their resistors in step, the reference follower to 7.5 uA). It gave 80.77 uV at ss_hot and 84.83 uV at ff (`signoff sim signoff/redtow.toml noise --schematic`, branch stretch). The X stage's noise is mostly the current noise of its degenerated sinks and pull-ups, which reaches Z one for one and grows with their current at a fixed drop, so the follower's own lower noise is cancelled. The trial was not kept. A larger degeneration drop on the sinks and pull-ups, which the 3.0 V supply limits, or a larger C are the levers left.
+
+## Live start-up stopped at ss once more
+With the k loop in, the startup_live deck stopped at ss in the preset with Va low, the Z nodes high and the k loop's integrator high, with a time step of 1.25e-18 s at 73.6 us and "trouble with node ibias". The step collapsed while DCVC2's X common-mode return node slewed at 0.37 V/us, and it recurred at the same instant with 2 pF or 10 pF on the bias pin and with itl4 = 50. A 10 pA current tolerance passed that preset but stopped ss and ff elsewhere. A tighter truncation error (trtol = 3) passes all eight presets at ss and ff in about 2.4 minutes a corner.
