@@ -1,6 +1,6 @@
 # Redtow
 
-Redtow is a 100 kHz second-order Butterworth low-pass filter for IHP SG13G2, placed ahead of an ADC as its anti-aliasing filter. It is a MOSFET-C Tow-Thomas biquad built from two differential current voltage conveyors (DCVCs). Four Czarnul quads of ohmic sg13_hv NMOS devices act as the conductances G1 to G4, and cap_cmim capacitors integrate at the four DCVC Z nodes. A replica-conductance servo sets the quad gate voltage Va so that G tracks a bench current over a bench voltage, and four static trim pins scale that current to cover capacitor spread and replica mismatch. The filter runs from one 3.3 V rail (3.0 to 3.6 V) from -40 C to 105 C.
+Redtow is a 100 kHz second-order Butterworth low-pass filter for IHP SG13G2, placed ahead of an ADC as its anti-aliasing filter. It is a MOSFET-C Tow-Thomas biquad built from two differential current voltage conveyors (DCVCs). Four Czarnul quads of ohmic sg13_hv NMOS devices act as the conductances G1 to G4, and cap_cmim capacitors integrate at the four DCVC Z nodes. A replica-conductance servo sets the quad gate voltage Va so that G tracks a bench current over a bench voltage, and four static trim pins scale that current to cover capacitor spread and replica mismatch. A slower k loop lowers the quads' upper gate voltage Vb below its 1.6 vref ceiling until Va sits at a quad unit's threshold plus a set overdrive, so that the quads' k, and with it the noise, stays near 3 at every corner where the ceiling allows. The filter runs from one 3.3 V rail (3.0 to 3.6 V) from -40 C to 105 C.
 
 ```
  inp,inn ─────[Q3]──┐                                        ┌──[Q2]──┐
@@ -9,6 +9,7 @@ Redtow is a 100 kHz second-order Butterworth low-pass filter for IHP SG13G2, pla
 
  servo:  vref taps ─[refbuf x2]─ p,n ─[replica]─ X1,X2 ── OTA ── Va ──► every quad
          ibias, trim[3:0] ── DAC ──► replica X1,X2      vref ─[vb_gen]─ Vb ──► every quad
+ k loop: Va against the target, vcm + a quad unit's Vgs ─[slow amplifier]─ d ─► vb_gen, Vb = 1.6 vref - d
 ```
 
 The signal path is fully differential. Each quad takes a balanced pair and feeds the two X inputs of its DCVC, which copies IX1 - IX2 into Z+ and its negative into Z-. A capacitor C at every Z node integrates, and a matched-pair buffer drives each output. A common-mode loop in each DCVC holds the mean of its two outputs at vcm. The differential integrator gain is 2G/(sC), so omega0 = 2G/C and Q = omega0 C/(2 G4). Q1 and Q3 are the same cell with the same gate order, and every sign is set by crossing a pair of wires. G3 = G1 sets unity DC gain, and G4 = 1.5 G by unit count sets Q near 0.69 with the DCVC poles included. C is 150 pF at each Z node and G is 47 uS.
