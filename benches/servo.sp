@@ -32,8 +32,8 @@ XQ4 vcm vcm vcm vcm va vb 0 quad4
 * Measure k on unit devices
 VKA ka 0 {vcm+1m}
 VKB kb 0 {vcm+1m}
-XKA ka va vcm 0 sg13_hv_nmos w=0.9u l=3u
-XKB kb vb vcm 0 sg13_hv_nmos w=0.9u l=3u
+XKA ka va vcm 0 sg13_hv_nmos w=1.8u l=6u
+XKB kb vb vcm 0 sg13_hv_nmos w=1.8u l=6u
 
 * Preset va for start-up
 VPRE pre 0 dc 0

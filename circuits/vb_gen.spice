@@ -36,8 +36,8 @@ XM13 ktail ib vss vss sg13_hv_nmos w=1u l=33u ; 0.3 uA tail for the slow compari
 XM14 ctail ib vss vss sg13_hv_nmos w=2u l=10u ; 2 uA sets the largest correction, 180 kohm above the tap makes it 0.36 V and still 0.3 V on low-resistance rhigh
 
 * Hold the target at a quad's threshold plus a set overdrive
-XM15 vt vt vcm vss sg13_hv_nmos w=0.9u l=3u ; quad units at 2.3 uA each, source on vcm and body on vss like the Va devices
-XM16 vt vt vcm vss sg13_hv_nmos w=0.9u l=3u ; second unit halves the threshold mismatch
+XM15 vt vt vcm vss sg13_hv_nmos w=1.8u l=6u ; quad units at 2.3 uA each, source on vcm and body on vss like the Va devices
+XM16 vt vt vcm vss sg13_hv_nmos w=1.8u l=6u ; second unit halves the threshold mismatch
 
 * Compare va with the target
 XM17 ka va ktail vss sg13_hv_nmos w=1u l=20u ; long pair in strong inversion, so a large error slews vk at 0.1 V/us

@@ -1,18 +1,18 @@
 # Core 1 layout
 
 # unit device
-set unit_w 0.9
-set unit_l 3
+set unit_w 1.8
+set unit_l 6
 
 # Take these offsets from the generator's own cell for the unit device, and measure
 # them again if the unit changes: they place straps on its contacts and gate pads.
 set pitch [expr {$unit_l + 0.38}]
-set device_half 0.725
+set device_half 1.175
 set row_overhang 0.19
 set contact_inner 0.3
-set gate_pad 0.5
-set pad_low 0.2
-set pad_high 0.72
+set gate_pad 0.95
+set pad_low 0.65
+set pad_high 1.17
 
 # wiring grid
 set rail_width 0.5
