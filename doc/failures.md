@@ -192,4 +192,4 @@ With the k loop in, the noise is 80.9 uV at ss_hot, where the 2.88 V ceiling lea
 With the k loop in, the startup_live deck stopped at ss in the preset with Va low, the Z nodes high and the k loop's integrator high, with a time step of 1.25e-18 s at 73.6 us and "trouble with node ibias". The step collapsed while DCVC2's X common-mode return node slewed at 0.37 V/us, and it recurred at the same instant with 2 pF or 10 pF on the bias pin and with itl4 = 50. A 10 pA current tolerance passed that preset but stopped ss and ff elsewhere. A tighter truncation error (trtol = 3) passes all eight presets at ss and ff in about 2.4 minutes a corner.
 
 ## Second harmonic under mismatch at ff
-With the k loop in, thd_mismatch read -51.8 dBc at ff sample 7 (CI run of b4c5053) against -55 dBc, because one more device in vb_gen had drawn a new set of mismatch samples. The mismatch of one block at a time was turned off (mm_ok = 0, with a dummy device beside each one to keep every later draw) in that sample's THD deck. Without the quads' mismatch it gave -65.4 dBc, without the servo's -52.1 and without the DCVCs' -53.6, and Q2 and Q4 alone made no difference, so Q1 and Q3 inside core1 set it. Limiting d to half, which put Va at 2.56 V instead of 2.41 V, moved it by 1 dB, so the lower overdrive of the k loop is not the cause. Each quad's square terms send a common-mode current of about n beta v^2 into both X nodes, and a beta mismatch between its paths leaves part of it differential, in proportion to the mismatch and to v/(Vb - Va), which G/beta fixes. Quad units of 1.8 um by 6 um, four times the area at the same W/L, halve the beta mismatch. The replica and the k loop's target take the same unit. core1 is redrawn with them (274,889 um2), and on the same draws sample 7 gives -55.4 dBc, with the rest of the DCVCs' and servo's mismatch near -65 dBc beside it.
+With the k loop in, thd_mismatch read -51.8 dBc at ff sample 7 (CI run of b4c5053) against -55 dBc, because one more device in vb_gen had drawn a new set of mismatch samples. The mismatch of one block at a time was turned off (mm_ok = 0, with a dummy device beside each one to keep every later draw) in that sample's THD deck. Without the quads' mismatch it gave -65.4 dBc, without the servo's -52.1 and without the DCVCs' -53.6, and Q2 and Q4 alone made no difference, so Q1 and Q3 inside core1 set it. Limiting d to half, which put Va at 2.56 V instead of 2.41 V, moved it by 1 dB, so the lower overdrive of the k loop is not the cause. Each quad's square terms send a common-mode current of about n beta v^2 into both X nodes, and a beta mismatch between its paths leaves part of it differential, in proportion to the mismatch and to v/(Vb - Va), which G/beta fixes. Quad units of 1.8 um by 6 um, four times the area at the same W/L, halve the beta mismatch. The replica and the k loop's target take the same unit. core1 is redrawn with them (274,889 um2), and on the same draws the ten ff samples give -65.2 to -55.4 dBc, sample 7 the worst (`signoff sim signoff/redtow.toml thd --corner ff --samples 10` on 2b82bb9), with the DCVCs' and the servo's mismatch near -65 dBc beside the quads'. The margin to -55 dBc at that sample is 0.4 dB.
