@@ -1,6 +1,6 @@
 * Filter fixture
 * defaults a bench or the runner overrides
-.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n biasstart=1 tbias=0 burst=0 tburst=200u
+.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n biasstart=1 tbias=0 burst=0 tburst=1
 
 * supplies and bench references
 * start = 0 ramps the supply, bias and vcm from zero over tramp, refstart = 0 ramps vref after tref,
@@ -24,10 +24,13 @@ Vt3 t3 0 dc {vdd*start*(floor(code/8)-2*floor(code/16))} pwl(0 {vdd*start*(floor
 
 * differential input, 100 ohm a leg, with an overload burst of burst volts a leg until tburst
 * The burst ends in a 100 ns ramp, because a step edge stopped the extracted core at ff with a time step too small.
+* The ramp is a PWL envelope, whose corners are breakpoints, because a ramp inside the B-source expression
+* is not one, and ss_hot stopped just before it. The default tburst keeps the corners past every run.
 Vinp sp spb dc {vcm} ac 0.5 sin({vcm} {vpk} {fin})
 Vinn sn snb dc {vcm} ac 0.5 180 sin({vcm} {-vpk} {fin})
-Bburstp spb 0 v = {burst}*sin(6.283185307*{fin}*time)*min(1, max(0, ({tburst}+100n-time)/100n))
-Bburstn snb 0 v = -{burst}*sin(6.283185307*{fin}*time)*min(1, max(0, ({tburst}+100n-time)/100n))
+Venv env 0 dc 1 pwl(0 1 {tburst} 1 {tburst+100n} 0)
+Bburstp spb 0 v = {burst}*sin(6.283185307*{fin}*time)*v(env)
+Bburstn snb 0 v = -{burst}*sin(6.283185307*{fin}*time)*v(env)
 Rinp sp inp 100
 Rinn sn inn 100
 

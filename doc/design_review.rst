@@ -233,7 +233,7 @@ Revision 3 as built was read once more as at a design review, with an operating 
      - With mismatch, vcm and vref reach the differential output at -28 to -43 dB from 1 to 100 kHz, and vdd at -46 to -78 dB. No row runs them with mismatch.
      - degrades the ADC input
      - A rejection bench over fixed-seed mismatch samples and a design target of 60 dB, with the k loop of revision 4.
-     - The rejection bench (``make rejection``) over ten mismatch samples at tt on commit 34ca4fc gives 25.0 to 40.0 dB at worst per sample against the 60 dB target, worst vcm at 100 kHz. Open until the k loop work; its own row comes once the design holds it.
+     - The rejection bench (``make rejection``) over ten mismatch samples at tt gives 25.0 to 40.0 dB at worst per sample on commit 34ca4fc and 29.3 to 41.2 dB with the k loop on 0badb29, against the 60 dB target, worst vcm or vref at 100 kHz. Open in ``signoff/pending``; its own row comes once the design holds 60 dB.
    * - U7
      - ``make sim CORNER=ss TRIM=0101``, the README's own example, gave f0 = 85.0 kHz without a word.
      - confuses a user

@@ -165,14 +165,14 @@ Measure how much of vdd, vcm and vref reaches the differential output over ten m
 make rejection
 ```
 
-benches/rejection.sp applies 1 V of AC to vdd, then vcm, then vref, with the other two quiet, and prints 20 log10(1/|v(outp) - v(outn)|) at 1, 10 and 100 kHz as psrr_1k_db to vrefrr_100k_db, and the least of the nine as rejection_db. The trim pins that are high carry the supply's AC too, as pins tied to vdd would. The target runs it with `signoff sim` in build/rej and prints one row a sample with the worst figure. The design target is 60 dB, and no row gates it yet. `make rejection` on 34ca4fc gave these worst figures, and every sample misses 60 dB:
+benches/rejection.sp applies 1 V of AC to vdd, then vcm, then vref, with the other two quiet, and prints 20 log10(1/|v(outp) - v(outn)|) at 1, 10 and 100 kHz as psrr_1k_db to vrefrr_100k_db, and the least of the nine as rejection_db. The trim pins that are high carry the supply's AC too, as pins tied to vdd would. The target runs it with `signoff sim` in build/rej and prints one row a sample with the worst figure. The design target is 60 dB, and no row gates it yet. `make rejection` on 0badb29, with the k loop in, gave these worst figures, and every sample misses 60 dB:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| worst (dB) | 34.3 | 31.2 | 26.8 | 32.0 | 40.0 | 25.0 | 32.2 | 35.0 | 25.7 | 25.9 |
-| source and frequency | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vref, 1 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 1 kHz | vcm, 100 kHz | vcm, 100 kHz |
+| worst (dB) | 41.2 | 36.3 | 29.3 | 30.8 | 29.7 | 37.5 | 32.9 | 35.0 | 29.3 | 31.0 |
+| source and frequency | vref, 100 kHz | vcm, 100 kHz | vref, 100 kHz | vcm, 10 kHz | vref, 100 kHz | vref, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz |
 
-The worst of all is 25.0 dB, vcm at 100 kHz in sample 6. Over the ten samples vdd is rejected by 51.4 to 81.7 dB, vcm by 25.0 to 60.9 dB and vref by 32.0 to 69.4 dB. Without mismatch the same deck gives 55.9 dB at worst (vcm at 100 kHz), and 74.8 dB with core1 on its schematic too (`signoff sim` with and without --schematic on 34ca4fc). Even the schematic is not exactly symmetric, because core1's wire estimates from the extracted layout differ by 20 fF between its halves, and its vcm figure falls by 14 to 20 dB a decade (108.5, 88.9 and 74.8 dB at 1, 10 and 100 kHz).
+The worst of all is 29.3 dB, vcm at 100 kHz in sample 9. Over the ten samples vdd is rejected by 46.5 to 94.3 dB, vcm by 29.3 to 55.9 dB and vref by 29.3 to 81.6 dB. Before the k loop the same bench gave 25.0 dB at worst (34ca4fc). On the matched netlists the figures are not at the numerical floor either, because core1's wire estimates from the extracted layout differ by 20 fF between its halves. Without mismatch the deck gave 55.9 dB at worst (vcm at 100 kHz) with core1 extracted and 74.8 dB with core1 on its schematic too (`signoff sim` with and without --schematic on 34ca4fc).
 
 Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signoff/redtow and the committed plots:
 

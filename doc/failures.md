@@ -193,3 +193,6 @@ With the k loop in, the startup_live deck stopped at ss in the preset with Va lo
 
 ## Second harmonic under mismatch at ff
 With the k loop in, thd_mismatch read -51.8 dBc at ff sample 7 (CI run of b4c5053) against -55 dBc, because one more device in vb_gen had drawn a new set of mismatch samples. The mismatch of one block at a time was turned off (mm_ok = 0, with a dummy device beside each one to keep every later draw) in that sample's THD deck. Without the quads' mismatch it gave -65.4 dBc, without the servo's -52.1 and without the DCVCs' -53.6, and Q2 and Q4 alone made no difference, so Q1 and Q3 inside core1 set it. Limiting d to half, which put Va at 2.56 V instead of 2.41 V, moved it by 1 dB, so the lower overdrive of the k loop is not the cause. Each quad's square terms send a common-mode current of about n beta v^2 into both X nodes, and a beta mismatch between its paths leaves part of it differential, in proportion to the mismatch and to v/(Vb - Va), which G/beta fixes. Quad units of 1.8 um by 6 um, four times the area at the same W/L, halve the beta mismatch. The replica and the k loop's target take the same unit. core1 is redrawn with them (274,889 um2), and on the same draws the ten ff samples give -65.2 to -55.4 dBc, sample 7 the worst (`signoff sim signoff/redtow.toml thd --corner ff --samples 10` on 2b82bb9), with the DCVCs' and the servo's mismatch near -65 dBc beside the quads'. The margin to -55 dBc at that sample is 0.4 dB.
+
+## Overload release stopped at ss_hot
+After the quad units grew, the overload deck stopped at ss_hot at 224.993 us, just before the burst's 100 ns release ramp, with a time step of 2.5e-19 s. The ramp was written inside the B-source expression, which gives ngspice no breakpoint at its corners. The burst is now scaled by a PWL envelope, whose corners are breakpoints, and the default release time lies past every other deck's run, so their time steps are unchanged.
