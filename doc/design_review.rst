@@ -281,3 +281,5 @@ Revision 4 of the plan (device ratings, the k loop on Vb and power-down) was rea
      - degrades reliability
      - Diodes from x1 to n and from p to x2 clamp the replica's X pair, with 0.1 V across them in operation.
      - Own row oxide_v_noref at every corner.
+
+In the CI run of commit cc4928f every row named in this table for K1 and K5 is met. The rows startup (57.0 to 92.1 us) and startup_live (42.9 to 96.9 us) settle within 200 us with Vb and the k loop's integrator preset at either rail against each Va preset, which also completes the Vb preset that U3 named. k_loop_pm is 68.8 to 74.2 degrees at crossovers of 15.6 to 21.0 kHz, against 53.3 to 88.7 kHz for the Va servo, and pair_crossings and va_crossings find one crossing in each of the 120 samples. The k loop holds k at 3.04 (tt), 3.22 (ss) and 3.32 (ff), and at ss_hot d rests at 0 with k at 2.16, so the own row noise_margin is met at 70.2 to 87.8 uV. oxide_v_noref is 2.60 to 3.17 V, the most at the k loop's input device with vref absent at ff.

@@ -22,7 +22,7 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 | inp, inn | input | up to 400 mVpp differential about 1.2 V. Each leg is loaded by about 1/(k G), where G = 47 uS and k is the quads' ratio of sum to difference conductance |
 | outp, outn | output | low-pass, differential about vcm, drives 5 pF on each |
 | bpp, bpn | output | band-pass, differential about vcm, for test, 1 pF at most on each |
-| vcm | input | 1.2 V signal common mode, takes about 10 uA |
+| vcm | input | 1.2 V signal common mode, takes about 6 uA |
 | vref | input | 1.8 V reference, the ADC's, takes about 10 uA |
 | ibias | input | 10 uA into the pin |
 | t3..t0 | input | static trim code, 0 or vdd, each through a limiter to its DAC switch |
@@ -32,42 +32,47 @@ G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fr
 ## Results
 
 <!-- results: written by tools/results.tcl -->
-Figures from `signoff run signoff/redtow.toml` on commit 51b2594 (CI, 21 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late, ibias_late, overload and oxide decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
+Figures from `signoff run signoff/redtow.toml` on commit cc4928f (CI, 24.4 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late, ibias_late, overload and oxide decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 101.15 | kHz | ff | 99.699 | 101.15 | met on the schematic |
-| \|H\| at the measured f0 relative to the DC gain | at least -3.6, at most -2.4 | -2.9644 | dB | ss_hot | -2.9841 | -2.9644 | met on the schematic |
-| integrated output noise from 100 Hz to 500 kHz, .noise | at most 120 | 118.02 | uV | ff | 77.822 | 118.02 | met on the schematic |
-| 10 kHz sine of 400 mVpp differential | at most -55 | -67.589 | dBc | ss | -70.052 | -67.589 | met on the schematic |
-| least saturation margin of any quad device at full swing | at least 150 | 250.74 | mV | ss | 250.74 | 250.74 | met on the schematic |
-| output offset with no offset trim | at most 6 | 4.4094 | mV | tt, sigma of 30 samples | 4.4094 | 4.4094 | met on the schematic |
-| supply current from a settled transient | at most 1 | 0.83602 | mA | tt | 0.83602 | 0.83602 | met on the schematic |
-| noise_stretch | at most 80 | 118.02 | uV | ff | 77.822 | 118.02 | missed on the schematic (stretch) |
-| thd_stretch | at most -65 | -67.589 | dBc | ss | -70.052 | -67.589 | met on the schematic (stretch) |
-| output over input amplitude of the 10 kHz transient | at least -0.5, at most 0.5 | -0.0164 | dB | tt | -0.0164 | -0.0164 | met on the schematic |
-| attenuation at 1 MHz relative to DC, every corner | at least 35 | 39.484 | dB | ff | 39.484 | 39.787 | met on the schematic |
-| phase margin of the replica-conductance servo loop | at least 45 | 83.593 | deg | ff | 83.593 | 84.68 | met on the schematic |
-| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 1.9214 | % | ff | 0.072682 | 1.9214 | met on the schematic |
-| from the start of a 10 us supply ramp, worst over Va and every Z node preset at either rail, until Va is within 2 mV of its final value and every output within 25 mV of vcm | at most 200 | 81.488 | us | ss_hot | 47.377 | 81.488 | met on the schematic |
-| largest \|H\| difference from 100 Hz to 300 kHz, Verilog-A DCVC against transistors, parameters from the same corner's block benches | at most 0.5 | 0.1949 | dB | ff | 0.1765 | 0.1949 | met on the schematic |
-| natural frequency at typical with the trim code chosen there | at least 95, at most 105 | 100.76 | kHz | tt | 100.76 | 100.76 | met on the schematic |
-| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 98.985 | kHz | tt sample 13 | 98.985 | 101 | met on the schematic |
+| natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 101.71 | kHz | ff | 99.444 | 101.71 | met on the schematic |
+| \|H\| at the measured f0 relative to the DC gain | at least -3.6, at most -2.4 | -3.1136 | dB | ff | -3.1136 | -2.9638 | met on the schematic |
+| integrated output noise from 100 Hz to 500 kHz, .noise | at most 120 | 87.764 | uV | tt | 70.189 | 87.764 | met on the schematic |
+| 10 kHz sine of 400 mVpp differential | at most -55 | -65.478 | dBc | ff | -67.166 | -65.478 | met on the schematic |
+| least saturation margin of any quad device at full swing | at least 150 | 207.58 | mV | ss | 207.58 | 207.58 | met on the schematic |
+| output offset with no offset trim | at most 6 | 4.9786 | mV | tt, sigma of 30 samples | 4.9786 | 4.9786 | met on the schematic |
+| supply current from a settled transient | at most 1 | 0.84164 | mA | tt | 0.84164 | 0.84164 | met on the schematic |
+| noise_stretch | at most 80 | 87.764 | uV | tt | 70.189 | 87.764 | missed on the schematic (stretch) |
+| thd_stretch | at most -65 | -65.478 | dBc | ff | -67.166 | -65.478 | met on the schematic (stretch) |
+| output over input amplitude of the 10 kHz transient | at least -0.5, at most 0.5 | -0.0436 | dB | tt | -0.0436 | -0.0436 | met on the schematic |
+| attenuation at 1 MHz relative to DC, every corner | at least 35 | 39.345 | dB | ff | 39.345 | 39.768 | met on the schematic |
+| phase margin of the replica-conductance servo loop | at least 45 | 63.689 | deg | ss | 63.689 | 84.915 | met on the schematic |
+| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 1.5902 | % | ff | 0.055181 | 1.5902 | met on the schematic |
+| from the start of a 10 us supply ramp, worst over Va and every Z node preset at either rail, until Va is within 2 mV of its final value and every output within 25 mV of vcm | at most 200 | 92.07 | us | ss | 56.964 | 92.07 | met on the schematic |
+| largest \|H\| difference from 100 Hz to 300 kHz, Verilog-A DCVC against transistors, parameters from the same corner's block benches | at most 0.5 | 0.2498 | dB | ff | 0.1879 | 0.2498 | met on the schematic |
+| natural frequency at typical with the trim code chosen there | at least 95, at most 105 | 99.444 | kHz | tt | 99.444 | 99.444 | met on the schematic |
+| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 100.97 | kHz | tt sample 9 | 99.043 | 100.97 | met on the schematic |
 | 1 where the chosen trim code is 0 or 15 | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 102.06 | kHz | tt temp=-40 sample 26 | 98.076 | 102.06 | met on the schematic |
-| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -57.971 | dBc | ff sample 7 | -70.043 | -57.971 | met on the schematic |
-| release of Va and every Z node from either rail (all high, all low, each Z pair split both ways, with Va at either rail), supply already up | at most 200 | 91.108 | us | ss | 35.388 | 91.108 | met on the schematic |
-| settling after vref arrives 3 ms after the supply, every output judged against vcm | at most 200 | 53.192 | us | ss | 38.609 | 53.192 | met on the schematic |
-| settling after ibias arrives 3 ms after the supply and vref, every output judged against vcm | at most 200 | 82.83 | us | ss_hot | 65.843 | 82.83 | met on the schematic |
-| recovery of the 10 kHz tone from 1.2 Vpp differential, released at a peak, against the same tone with no burst | at most 200 | 8 | us | ss | 4.2 | 8 | met on the schematic |
-| supply current from a settled transient, at every corner | at most 1 | 0.84465 | mA | ff | 0.79807 | 0.84465 | met on the schematic |
+| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 97.288 | kHz | tt temp=105 sample 4 | 97.288 | 102.37 | met on the schematic |
+| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -55.426 | dBc | ff sample 7 | -67.173 | -55.426 | met on the schematic |
+| release of Va and every Z node from either rail (all high, all low, each Z pair split both ways, with Va at either rail), supply already up | at most 200 | 96.903 | us | ss | 42.88 | 96.903 | met on the schematic |
+| settling after vref arrives 3 ms after the supply, every output judged against vcm | at most 200 | 85.738 | us | ss | 39.426 | 85.738 | met on the schematic |
+| settling after ibias arrives 3 ms after the supply and vref, every output judged against vcm | at most 200 | 90.457 | us | ss | 69.024 | 90.457 | met on the schematic |
+| recovery of the 10 kHz tone from 1.2 Vpp differential, released at a peak, against the same tone with no burst | at most 200 | 7.2 | us | ss | 4.2 | 7.2 | met on the schematic |
+| supply current from a settled transient, at every corner | at most 1 | 0.84703 | mA | ss_hot | 0.80186 | 0.84703 | met on the schematic |
 | largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter, from a settled transient | at most 3.3 | 2.9696 | V | ff | 2.4341 | 2.9696 | met on the schematic |
-| largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter with vref held at 0 V and the supply, vcm and ibias up, 3 ms after the supply ramp | at most 3.3 | 3.0186 | V | ff | 2.4341 | 3.0186 | met on the schematic |
+| largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter with vref held at 0 V and the supply, vcm and ibias up, 3 ms after the supply ramp | at most 3.3 | 3.1713 | V | ff | 2.6041 | 3.1713 | met on the schematic |
+| phase margin of the k loop, broken at its Va sense with the Va servo closed | at least 45 | 68.755 | deg | ss | 68.755 | 74.192 | met on the schematic |
+| the quads' ratio of summed to differential conductance, on unit devices at the servo's Va and Vb | at most 4.5 | 3.3194 |  | ff | 2.1595 | 3.3194 | met on the schematic |
+| least saturation margin of any quad device at full swing, at the corners the triode_margin row leaves out | at least 150 | 165.16 | mV | ss_hot | 165.16 | 235.7 | met on the schematic |
+| integrated differential output noise as the noise row, on the extracted core1 | at most 100 | 87.764 | uV | tt | 70.189 | 87.764 | met on the schematic |
 | sign changes of the OTA output against Va, with the loop broken and Va swept from vss to vdd | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.384 | deg | ss | 77.384 | 83.113 | met on the schematic |
+| sign changes of Va against the k loop's Va sense, with the Va servo closed and the sense swept from vss to vdd | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.434 | deg | ss | 77.434 | 83.113 | met on the schematic |
 <!-- end of results -->
 
-Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The noise row at ff, 118.0 uV on the extracted core1, is 2 uV under the specification's 120 uV. The stretch noise row (80 uV) is met only at ss (77.8 uV), and the stretch THD row (-65 dBc) at every corner. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.43 to 2.97 V) and with vref absent (2.43 to 3.02 V), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.798 to 0.845 mA over the corners. In the idd bench of that run the vcm pin takes 9.7 to 10.0 uA and the vref pin 9.0 to 11.2 uA, and the servo bench gives k of 3.67 at tt, 4.21 at ss, 2.17 at ss_hot and 6.01 at ff, with Va of 2.39 to 2.68 V and Vb at 2.88 V, so each input leg is loaded by 3.5 kohm at ff to 9.8 kohm at ss_hot. The Verilog-A model agrees with the transistors within 0.18 to 0.19 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows, among them the stretch noise row, the start-up decks' run time and the revision 4 work not yet built. `doc/failures.md` records each design failure with its cause and fix.
+Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.16 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 68.8 to 74.2 degrees of phase margin at 15.6 to 21.0 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.8 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The thd_mismatch row is met by 0.4 dB at ff sample 7 (-55.43 dBc), where the quads' beta mismatch sets the second harmonic ("Design failures", section "Second harmonic under mismatch at ff"). The triode margin is 207.6 mV at ss and 165 to 236 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.43 to 2.97 V) and with vref absent (2.60 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind the earlier figures. The supply current is 0.802 to 0.847 mA over the corners. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match). The planted faults, two in the circuits and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows, among them the stretch noise row, supply and reference rejection, the start-up decks' run time and the revision 4 work not yet built. `doc/failures.md` records each design failure with its cause and fix.
 
 The extracted core re-derives CpZ. In the CI run of 3c361b0, Magic's extraction of core1 adds 0.21 pF of wiring at Z1+ and 0.23 pF at Z1-, so CpZ is about 12.45 pF against 12.25 pF in the DCVC alone (`signoff sim` of dcvc1 at tt on 9ce3b78), and eight 107 um cap_cmim units (137.5 pF) leave each Z node at 150.0 pF. C-hat is therefore unchanged. The wire estimates of the schematic core1, used by the thd and margin benches, now carry the extracted wiring.
 
@@ -148,16 +153,16 @@ make swing
 make swing CORNERS="tt ff" NOISE=build/signoff/redtow/spec/values.csv
 ```
 
-At each corner the trim code is chosen as in the thd bench, and the thd bench is then run with the differential input raised from 400 mVpp in 50 mVpp steps until THD is above -55 dBc. The step that crosses the limit is halved down to 10 mVpp. The dynamic range is 20 log10 of the swing in rms over the integrated output noise, which the noise bench gives at the same corner through `signoff sim` unless NOISE names a values.csv that holds the noise row of each corner. The edge is called a jump where THD grows faster than 6 dB per dB of amplitude over the crossing step, and the internal nodes are probed at the swing and 100 mVpp above it. Two corners run at a time in build/swing, and doc/swing.md receives the results. The target fails if any corner failed. The four corners took 11.9 minutes on 0f5f4b3.
+At each corner the trim code is chosen as in the thd bench, and the thd bench is then run with the differential input raised from 400 mVpp in 50 mVpp steps until THD is above -55 dBc. The step that crosses the limit is halved down to 10 mVpp. The dynamic range is 20 log10 of the swing in rms over the integrated output noise, which the noise bench gives at the same corner through `signoff sim` unless NOISE names a values.csv that holds the noise row of each corner. The edge is called a jump where THD grows faster than 6 dB per dB of amplitude over the crossing step, and the internal nodes are probed at the swing and 100 mVpp above it. Two corners run at a time in build/swing, and doc/swing.md receives the results. The target fails if any corner failed. The four corners took 9.6 minutes on cc4928f, with the k loop in, and gave:
 
 | Corner | Swing (mVpp) | Edge | Noise (uV) | Dynamic range (dB) |
 |---|---|---|---|---|
-| tt | 1060 | smooth | 95.0 | 71.9 |
-| ss | 900 | jump | 77.8 | 72.2 |
-| ss_hot | 830 | smooth | 80.9 | 71.2 |
-| ff | 1030 | smooth | 118.0 | 69.8 |
+| tt | 830 | smooth | 87.8 | 70.5 |
+| ss | 790 | smooth | 70.2 | 72.0 |
+| ss_hot | 800 | smooth | 80.7 | 70.9 |
+| ff | 760 | smooth | 84.2 | 70.1 |
 
-At tt, ss_hot and ff THD grows by 1.7 to 2.6 dB per dB of amplitude up to the limit, close to the 2 dB per dB of a third-order term. At ss it rises from -55.05 dBc at 900 mVpp to -54.05 at 910 and -27.0 at 950 mVpp, because DCVC2's output buffers clip. The gate of each buffer's PMOS sink (XMPOP and XMNOP, nodes lpo and lno) is 0.10 V above vss at the lowest output voltage at 900 mVpp and reaches vss at 1000 mVpp, where the outputs go no lower than 0.90 V and THD is -17 dBc. With its gate on vss the sink's Vsg can be no larger than the output voltage, which at -40 C on the slow process is too little to pull the output lower. The smallest swing, 830 mVpp at ss_hot, is still twice the 400 mVpp of the pin table.
+At every corner THD grows by 1.8 to 2.2 dB per dB of amplitude up to the limit, close to the 2 dB per dB of a third-order term, so nothing clips first. The least swing, 760 mVpp at ff, is still nearly twice the 400 mVpp of the pin table. Before the k loop (0f5f4b3) the swing was 830 to 1060 mVpp, because the quads' third-order term grows as k falls, and at ss THD jumped from -55.05 dBc at 900 mVpp to -27.0 dBc at 950 mVpp where DCVC2's output buffers clipped (the gates of their PMOS sinks XMPOP and XMNOP, nodes lpo and lno, reached vss). With the k loop that node stays at least 0.16 V above vss at the swing.
 
 Measure how much of vdd, vcm and vref reaches the differential output over ten mismatch samples at tt:
 

@@ -196,3 +196,6 @@ With the k loop in, thd_mismatch read -51.8 dBc at ff sample 7 (CI run of b4c505
 
 ## Overload release stopped at ss_hot
 After the quad units grew, the overload deck stopped at ss_hot at 224.993 us, just before the burst's 100 ns release ramp, with a time step of 2.5e-19 s. The ramp was written inside the B-source expression, which gives ngspice no breakpoint at its corners. The burst is now scaled by a PWL envelope, whose corners are breakpoints, and the default release time lies past every other deck's run, so their time steps are unchanged.
+
+## Output buffers clipped at ss before the k loop
+`make swing` on 0f5f4b3, before the k loop, found THD at ss rising from -55.05 dBc at 900 mVpp to -27.0 dBc at 950 mVpp instead of growing steadily. The gates of DCVC2's output-buffer PMOS sinks (XMPOP and XMNOP, nodes lpo and lno) reached vss, where a sink's Vsg can be no larger than the output voltage, which at -40 C on the slow process is too little to pull the output lower. The swing limit of 900 mVpp was still more than twice the 400 mVpp of the pin table, so no change was made for it. With the k loop the quads' third-order term sets the limit first at every corner (760 to 830 mVpp, `make swing` on cc4928f), and lpo stays at least 0.16 V above vss there.

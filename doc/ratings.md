@@ -8,12 +8,12 @@ The oxide bench (benches/oxide.sp with tools/oxide.tcl) ramps the supply, vcm an
 
 | corner | settled (V) | device | vref absent (V) | device |
 |---|---|---|---|---|
-| tt | 2.71 | trim pass device of t2 (pin at 0, gate on the limiter) | 2.79 | servo OTA XM20, gate to drain |
-| ss | 2.43 | DCVC1 XMB6, the cascode bias diode | 2.43 | DCVC1 XMB6 |
+| tt | 2.71 | trim pass device of t2 (pin at 0, gate on the limiter) | 2.86 | k loop input XM17 of vb_gen, gate on Va to drain |
+| ss | 2.43 | DCVC1 XMB6, the cascode bias diode | 2.60 | k loop input XM17 |
 | ss_hot | 2.65 | DCVC1 XMB6 | 3.00 | DCVC1 XMPOA, gate on the railed node cpo |
-| ff | 2.97 | DCVC1 rescue follower on gq2, gate to drain | 3.02 | servo OTA XM20, gate to drain |
+| ff | 2.97 | DCVC1 rescue follower on gq2, gate to drain | 3.17 | k loop input XM17 |
 
-These figures come from the CI run of commit 4d2e3fb. Before the repairs the same bench gave 3.52 V at ff at the rescue followers of both DCVCs, and 3.60 V with vref absent at the servo OTA's inputs, with the replica's x1 lifted to vdd.
+These figures come from the CI run of commit 0badb29, with the k loop in. With vref absent, Va falls to about 0.2 V while the k loop's target stays near 2.4 V on vcm, so its input device XM17 turns off and its drain rises with the mirror diode toward vdd. Before the k loop the vref-absent column read 2.79, 2.43, 3.00 and 3.02 V, the most at the servo OTA's XM20 (CI run of 4d2e3fb). Before the rating repairs the same bench gave 3.52 V at ff at the rescue followers of both DCVCs, and 3.60 V with vref absent at the servo OTA's inputs, with the replica's x1 lifted to vdd.
 
 ## Beyond the corners
 
