@@ -1,6 +1,6 @@
 * Filter fixture
 * defaults a bench or the runner overrides
-.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n biasstart=1 tbias=0 burst=0 tburst=1
+.param code=8 vpk=0 fin=10k start=1 tramp=10u refstart=1 tref=1n biasstart=1 tbias=0 burst=0 tburst=1 pdhi=0 twake=1
 
 * supplies and bench references
 * start = 0 ramps the supply, bias and vcm from zero over tramp, refstart = 0 ramps vref after tref,
@@ -14,6 +14,10 @@ Ibias vdd ibias dc {10u*start*biasstart} pwl({tbias} {10u*start*biasstart} {tbia
 * The host's current source and the pin have capacitance, which an ideal source lacks. Without it
 * the bias pin, a diode node on a few device capacitances, stopped transients with a time step too small.
 Cbias ibias 0 2p
+
+* power-down pin, high with pdhi = 1 until twake, then falling in 1 us
+* A high pin is tied to vdd, so it ramps with the supply. The default twake keeps the edge past every run.
+Vpd pd 0 dc {vdd*start*pdhi} pwl(0 {vdd*start*pdhi} {tramp} {vdd*pdhi} {twake} {vdd*pdhi} {twake+1u} 0)
 
 * static trim pins, code = 8 t3 + 4 t2 + 2 t1 + t0
 * A high pin is tied to vdd, so it ramps with the supply.
@@ -35,7 +39,7 @@ Rinp sp inp 100
 Rinn sn inn 100
 
 * filter with the ADC's sampling capacitors and the bp test loads
-Xdut inp inn outp outn bpp bpn vcm vref ibias t0 t1 t2 t3 vdd 0 redtow
+Xdut inp inn outp outn bpp bpn vcm vref ibias t0 t1 t2 t3 pd vdd 0 redtow
 Coutp outp 0 5p
 Coutn outn 0 5p
 Cbpp bpp 0 1p

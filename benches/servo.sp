@@ -1,5 +1,6 @@
 Servo loop, operating point and start-up
 .include ../circuits/servo.spice
+.include ../circuits/pdctl.spice
 
 * Feed supplies and references
 VDD vdd 0 {vdd}
@@ -14,7 +15,11 @@ VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
 
-XSERVO vref ib t0 t1 t2 t3 vo va vasense vb vcm vdd 0 servo
+* Power-down control, pd low: the servo runs from the switched supply and takes the limiter's levels
+VPD pd 0 0
+XPD pd ib vdda pdn en lim k2 vdd 0 pdctl
+
+XSERVO vref ib t0 t1 t2 t3 vo va vasense vb vcm pdn en lim k2 vdda 0 servo
 
 * Break the Va loop at the OTA output
 VI va vo dc 0 ac 1

@@ -1,5 +1,6 @@
 Servo equilibria with each loop broken in turn
 .include ../circuits/servo.spice
+.include ../circuits/pdctl.spice
 
 * Feed supplies and references
 VDD vdd 0 {vdd}
@@ -14,7 +15,11 @@ VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
 
-XSERVO vref ib t0 t1 t2 t3 vo va vasense vb vcm vdd 0 servo
+* Power-down control, pd low: the servo runs from the switched supply and takes the limiter's levels
+VPD pd 0 0
+XPD pd ib vdda pdn en lim k2 vdd 0 pdctl
+
+XSERVO vref ib t0 t1 t2 t3 vo va vasense vb vcm pdn en lim k2 vdda 0 servo
 
 * Shunt every node, because with Va forced above 3 V and the correction at its top, ff sample 11
 * failed every sweep point from 3.04 V up and fell back to a transient op at each.

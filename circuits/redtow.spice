@@ -1,12 +1,15 @@
 * Redtow filter
-.subckt redtow inp inn outp outn bpp bpn vcm vref ibias t0 t1 t2 t3 vdd vss
+.subckt redtow inp inn outp outn bpp bpn vcm vref ibias t0 t1 t2 t3 pd vdd vss
+
+* power-down control, the switched analog supply vdda and the limiter of the static pins
+Xpd pd ibias vdda pdn en lim k2 vdd vss pdctl ; pdn high and en low in power-down, when vdda is parked at 0.4 V
 
 * bias and gate control
-Xbias ibias ibdcvc1 ibdcvc2 ibservo vdd vdd vdd vdd vss bias ; 10 uA to each DCVC and the servo, unused outputs tied to vdd draw nothing
-Xservo vref ibservo t0 t1 t2 t3 va va va vb vcm vdd vss servo ; vo and vasense tied to va close both loops, the pins stay apart for the loop-break benches
+Xbias ibias ibdcvc1 ibdcvc2 ibservo vdda vdda vdda vdda vss bias ; 10 uA to each DCVC and the servo, unused outputs tied to vdda draw nothing
+Xservo vref ibservo t0 t1 t2 t3 va va va vb vcm pdn en lim k2 vdda vss servo ; vo and vasense tied to va close both loops, the pins stay apart for the loop-break benches
 
 * first integrator, V1 at bpp and bpn
-Xcore1 inp inn outp outn x11 x12 z1p z1n bpp bpn vcm va vb ibdcvc1 vdd vss core1 ; drawn core, DCVC1 with Q1 and Q3
+Xcore1 inp inn outp outn x11 x12 z1p z1n bpp bpn vcm va vb ibdcvc1 vdda vss core1 ; drawn core, DCVC1 with Q1 and Q3
 Xq4 bpp bpn x11 x12 va vb vss quad4 ; G4 = 1.5 G by six units against four, damping by the pair's own sign
 XC1p1 z1p vss cap_cmim w=107u l=107u ; eight 17.2 pF units give C-hat = 150 pF less CpZ, 12.25 pF in the DCVC and 0.2 pF of drawn wiring
 XC1p2 z1p vss cap_cmim w=107u l=107u ; z1p unit
@@ -27,7 +30,7 @@ XC1n8 z1n vss cap_cmim w=107u l=107u ; z1n unit
 
 * second integrator, V2 at outp and outn
 Xq2 bpn bpp x21 x22 va vb vss quad ; G2 = G1, positive by the crossed pair
-Xdcvc2 x21 x22 z2p z2n outp outn vcm ibdcvc2 vdd vss dcvc ; default sizes, one quad of X load and 5 pF at each output
+Xdcvc2 x21 x22 z2p z2n outp outn vcm ibdcvc2 vdda vss dcvc ; default sizes, one quad of X load and 5 pF at each output
 XC2p1 z2p vss cap_cmim w=107u l=107u ; eight 17.2 pF units give C-hat = 150 pF less the DCVC's 12 pF of CpZ
 XC2p2 z2p vss cap_cmim w=107u l=107u ; z2p unit
 XC2p3 z2p vss cap_cmim w=107u l=107u ; z2p unit
@@ -44,6 +47,12 @@ XC2n5 z2n vss cap_cmim w=107u l=107u ; z2n unit
 XC2n6 z2n vss cap_cmim w=107u l=107u ; z2n unit
 XC2n7 z2n vss cap_cmim w=107u l=107u ; z2n unit
 XC2n8 z2n vss cap_cmim w=107u l=107u ; z2n unit
+
+* outputs held near vss in power-down
+XMO1 outp pdn vss vss sg13_hv_nmos w=1u l=4u ; the DCVC behind it has no supply, so a weak pull-down holds it
+XMO2 outn pdn vss vss sg13_hv_nmos w=1u l=4u ; as XMO1
+XMO3 bpp pdn vss vss sg13_hv_nmos w=1u l=4u ; as XMO1
+XMO4 bpn pdn vss vss sg13_hv_nmos w=1u l=4u ; as XMO1
 
 * wire loads
 XCW1 x21 vss cparasitic c=30f ; wire estimate, Q2 drains to the X pin

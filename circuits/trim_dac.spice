@@ -1,5 +1,5 @@
 * Replica trim DAC
-.subckt trim_dac t0 t1 t2 t3 ib isnk isrc vdd vss
+.subckt trim_dac t0 t1 t2 t3 ib isnk isrc lim k2 vdd vss
 
 * Set the unit cell
 XM1 ib ib vss vss sg13_hv_nmos w=1.2u l=14u ; 25 unit cells take 10 uA, so one cell carries bit 3, 0.4 uA
@@ -42,14 +42,8 @@ XM33 sum ib d2 vss sg13_hv_nmos w=1.2u l=28u ; bit 2, twice the cell length
 XM34 sum ib d1 vss sg13_hv_nmos w=1.2u l=56u ; bit 1
 XM35 sum ib d0 vss sg13_hv_nmos w=1.2u l=112u ; bit 0, one LSB of 2.1 percent
 
-* Bias the trim limiter
-XM45 lim lim vdd vdd sg13_hv_pmos w=2u l=1u ; wide diode at 3 to 110 nA sits 0.48 to 0.65 V below vdd, so a pass gate sees at most 3.12 V at 3.6 V
-XM46 k1 k1 lim lim sg13_hv_pmos w=1u l=40u ; long diodes take the rest of the supply and set the stack current
-XM47 k2 k2 k1 k1 sg13_hv_pmos w=1u l=40u ; stack unit
-XM48 k2 k2 vss vss sg13_hv_nmos w=1u l=40u ; stack foot, gate of the pull-downs
-
 * Pass the trim pins
-XM49 g3 lim t3 vss sg13_hv_nmos w=1u l=1u ; passes 0 V and stops a high pin a threshold below lim, at 1.4 to 2.2 V
+XM49 g3 lim t3 vss sg13_hv_nmos w=1u l=1u ; gate on the power-down control's limiter, which needs only the supply; passes 0 V and stops a high pin a threshold below lim, at 1.4 to 2.2 V
 XM50 g2 lim t2 vss sg13_hv_nmos w=1u l=1u ; bit 2 pass device
 XM51 g1 lim t1 vss sg13_hv_nmos w=1u l=1u ; bit 1 pass device
 XM52 g0 lim t0 vss sg13_hv_nmos w=1u l=1u ; bit 0 pass device

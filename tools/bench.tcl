@@ -8,7 +8,7 @@ source [file join $here thd.tcl]
 
 namespace eval bench {
     variable root [file dirname $::here]
-    variable leaves {dcvc quad quad4 replica ota refbuf vb_gen trim_dac bias}
+    variable leaves {dcvc quad quad4 replica ota refbuf vb_gen trim_dac bias pdctl}
     variable parents {core1 servo redtow}
     variable probes 0
     variable opseed ""
