@@ -18,4 +18,10 @@ meas tran icommon avg i(Vcm) from=40u to=60u
 let ivref_ua = -iref*1e6
 let ivcm_ua = -icommon*1e6
 print ivref_ua ivcm_ua
+
+* Drop across the analog supply switch
+meas tran vsupply avg v(vdd) from=40u to=60u
+meas tran vanalog avg v(xdut.vdda) from=40u to=60u
+let switch_drop_mv = (vsupply-vanalog)*1000
+print switch_drop_mv
 .endc

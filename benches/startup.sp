@@ -13,6 +13,8 @@
 
 * Shunt every node and keep reltol at 1e-4, because the railed presets left the bias pin floating for a step and the run stopped with a time step too small.
 .option rshunt=1e12
+* trtol = 3 as in the live start-up, because with the power-down control in, preset pva 1 zset 0 stopped at ss at 55.6 us with a time step too small at the bias pin
+.option trtol=3
 * KLU, because Sparse runs the extracted core's coupling capacitors five times slower
 .options klu
 

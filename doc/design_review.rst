@@ -245,7 +245,7 @@ In the CI run of commit 51b2594 every row named in this table is met at every co
 Review of revision 4
 --------------------
 
-Revision 4 of the plan (device ratings, the k loop on Vb and power-down) was read as at a design review, with each case worked by hand. K2 to K4 concern power-down, which is not built yet, so they stand open in ``signoff/pending`` under ``power_down`` and are carried by that work.
+Revision 4 of the plan (device ratings, the k loop on Vb and power-down) was read as at a design review, with each case worked by hand. K2 to K4 concern power-down and are carried by that work; K6 to K8 come from the review of the power-down as built, which changed how K3 and K4 are met.
 
 .. list-table::
    :header-rows: 1
@@ -281,5 +281,22 @@ Revision 4 of the plan (device ratings, the k loop on Vb and power-down) was rea
      - degrades reliability
      - Diodes from x1 to n and from p to x2 clamp the replica's X pair, with 0.1 V across them in operation.
      - Own row oxide_v_noref at every corner.
+   * - K6
+     - Parking only the bias inputs at 0.4 V leaves the rest of each block to leakage. An operating point of that cut with pd high at ff and 3.6 V puts DCVC bias diodes 0.15 V under vdd and their level-shift, buffer and rescue gates 0.01 to 0.04 V over vss, 3.59 V across the return driver's level shift; at 3.6 V and 105 C the output buffers at their trickle current fight the output pull-downs and draw 85 uA.
+     - blocks power-down
+     - A PMOS switch feeds the servo, both DCVCs and the bias mirrors from vdda, which power-down parks at 0.4 V from the ibias current through a 45 kohm resistor; the switch sees at most vdd - 0.4 V and nothing behind it more than vdda. This meets K3 without parking each node, and K4 with the pin's 10 uA in the park resistor rather than its diode, which the park level holds at 0.45 V.
+     - Own rows oxide_pd at every corner and oxide_pd_hot, idd_pd, out_pd.
+   * - K7
+     - A supply switch whose gate is pulled up from vdd by a copy of the limiter current turns off whenever the nanoampere control collapses, as it does under Newton's large gmin, and the whole filter then turns on at once as gmin shrinks: gmin and source stepping fail in every filter bench.
+     - blocks every bench
+     - The switch gate goes high only through a PMOS pass from the pd pin, so with no control the switch is on; a 1 Mohm resistor from vdda biases its 0.6 to 0.9 V clamp in operation and draws nothing in power-down. A node hint on vdda and the gate helps Newton at ss.
+     - Every filter bench's operating point at every corner.
+   * - K8
+     - When pd falls, the switch gate follows the pin down and turns the supply on at about 2.5 V, while pdn still holds vdda parked until the pin passes 1.4 to 2.2 V, so the supply drives the park for a moment.
+     - degrades
+     - The park switch and its cascode are 10 um long, which limits that current to about a microampere.
+     - Row wake, which starts from the settled power-down state.
 
 In the CI run of commit cc4928f every row named in this table for K1 and K5 is met. The rows startup (57.0 to 92.1 us) and startup_live (42.9 to 96.9 us) settle within 200 us with Vb and the k loop's integrator preset at either rail against each Va preset, which also completes the Vb preset that U3 named. k_loop_pm is 68.8 to 74.2 degrees at crossovers of 15.6 to 21.0 kHz, against 53.3 to 88.7 kHz for the Va servo, and pair_crossings and va_crossings find one crossing in each of the 120 samples. The k loop holds k at 3.04 (tt), 3.22 (ss) and 3.32 (ff), and at ss_hot d rests at 0 with k at 2.16, so the own row noise_margin is met at 70.2 to 87.8 uV. oxide_v_noref is 2.60 to 3.17 V, the most at the k loop's input device with vref absent at ff.
+
+The power-down rows are met at every corner in the sign-off run of the pd branch that preceded its merge (the CI figures are in the README and the datasheet): idd_pd 0.03 to 0.16 uA with the ibias pin's 10 uA left out, oxide_pd 2.57 to 3.20 V, 3.20 V at 3.6 V and 105 C (the supply switch, gate at vdd and drain at the park level), and wake 49 to 99 us, the case with the internal pd node preset high and Vb at vss included. K2's limiter levels come from the supply-only diode stack that the trim pins already used, which now lives in the power-down control and feeds the trim DAC as well.

@@ -418,6 +418,20 @@ test datasheet-7.1 {rows tabulated at every corner, a row missing at one corner 
 | ss_hot | not in this run | not in this run |
 | ff | 3.125 | not in this run |}
 
+test datasheet-7.4 {several values at a corner show the largest, whichever comes first} -body {
+    set run [scratchRun]
+    set fh [open [file join $run spec values.csv] a]
+    puts $fh "wake,tt,82.5,us,schematic"
+    puts $fh "wake,tt,71.25,us,schematic"
+    puts $fh "wake,ff,52.0,us,schematic"
+    puts $fh "wake,ff,63.75,us,schematic"
+    close $fh
+    datasheet::perCorner [file join $run spec values.csv] {{name tt} {name ff}} {wake "Wake (us)"}
+} -result {| Corner | Wake (us) |
+|---|---|
+| tt | 82.500 |
+| ff | 63.750 |}
+
 test datasheet-7.2 {garbled value} -body {
     set run [scratchRun]
     set fh [open [file join $run spec values.csv] a]

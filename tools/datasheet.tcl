@@ -567,6 +567,7 @@ proc datasheet::trimText {doc} {
 }
 
 # Tabulate some rows at every corner from values.csv: rows is a list of name and heading
+# A row that prints several values at a corner (one a case) shows the largest, since every row tabulated here has a maximum.
 proc datasheet::perCorner {path corners rows} {
     set found [dict create]
     set number 0
@@ -579,7 +580,9 @@ proc datasheet::perCorner {path corners rows} {
         if {![string is double -strict $value]} {
             error "$path line $number: value '$value' is not a number"
         }
-        dict set found $name $where $value
+        if {![dict exists $found $name $where] || $value > [dict get $found $name $where]} {
+            dict set found $name $where $value
+        }
     }
     set text "| Corner |"
     set rule "|---|"
@@ -721,7 +724,10 @@ proc datasheet::generate {options} {
         @SWING@ [generatedTable [file join $doc swing.md] "swing record"] \
         @SUPPLY@ [perCorner [file join $run spec values.csv] [dict get $config corners] \
             {idd_corners "Supply current (mA)" oxide_v "Largest gate oxide voltage, settled (V)" \
-            oxide_v_noref "The same with vref absent (V)"}]]
+            oxide_v_noref "The same with vref absent (V)"}] \
+        @POWERDOWN@ [perCorner [file join $run spec values.csv] [dict get $config corners] \
+            {idd_pd "Current from vdd, vref and vcm (uA)" out_pd "Outputs above vss (mV)" \
+            oxide_pd "Largest gate oxide voltage (V)" wake "Wake, worse case (us)"}]]
     foreach {marker value} $fills {
         if {[string first $marker $text] < 0} {
             error "template $template has no $marker"

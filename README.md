@@ -10,6 +10,7 @@ Redtow is a 100 kHz second-order Butterworth low-pass filter for IHP SG13G2, pla
  servo:  vref taps ─[refbuf x2]─ p,n ─[replica]─ X1,X2 ── OTA ── Va ──► every quad
          ibias, trim[3:0] ── DAC ──► replica X1,X2      vref ─[vb_gen]─ Vb ──► every quad
  k loop: Va against the target, vcm + a quad unit's Vgs ─[slow amplifier]─ d ─► vb_gen, Vb = 1.6 vref - d
+ power-down: pd ─[limiter]─ pdctl ─ switch vdd to vdda ──► servo, DCVCs, bias; vdda parked at 0.4 V, Va, Vb and outputs to vss
 ```
 
 The signal path is fully differential. Each quad takes a balanced pair and feeds the two X inputs of its DCVC, which copies IX1 - IX2 into Z+ and its negative into Z-. A capacitor C at every Z node integrates, and a matched-pair buffer drives each output. A common-mode loop in each DCVC holds the mean of its two outputs at vcm. The differential integrator gain is 2G/(sC), so omega0 = 2G/C and Q = omega0 C/(2 G4). Q1 and Q3 are the same cell with the same gate order, and every sign is set by crossing a pair of wires. G3 = G1 sets unity DC gain, and G4 = 1.5 G by unit count sets Q near 0.69 with the DCVC poles included. C is 150 pF at each Z node and G is 47 uS.
@@ -24,8 +25,9 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 | bpp, bpn | output | band-pass, differential about vcm, for test, 1 pF at most on each |
 | vcm | input | 1.2 V signal common mode, takes about 6 uA |
 | vref | input | 1.8 V reference, the ADC's, takes about 10 uA |
-| ibias | input | 10 uA into the pin |
+| ibias | input | 10 uA into the pin, also in power-down, where the pin sits near 0.45 V |
 | t3..t0 | input | static trim code, 0 or vdd, each through a limiter to its DAC switch |
+| pd | input | static power-down, vdd for off, through the same limiter, with a weak pull-down to vss, so an open pin reads low |
 
 G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fraction of ibias and the servo's bench voltage a fixed fraction of vref: df0/f0 = dI/I - dV/V. The trim code, chosen at 27 C, takes out the ratio's error at that temperature, and whatever the ratio drifts after that moves f0 one for one. Hold ibias/vref within 2 % of its 27 C value over temperature and supply, which the f0_cold_hot row of the results leaves room for, since its samples stay at least 2.9 % inside 95 to 105 kHz with ideal bench references (CI run of 51b2594). A 10 uA made from a poly resistor and a bandgap voltage drifts far more than that over -40 to 105 C.
 

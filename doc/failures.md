@@ -199,3 +199,12 @@ After the quad units grew, the overload deck stopped at ss_hot at 224.993 us, ju
 
 ## Output buffers clipped at ss before the k loop
 `make swing` on 0f5f4b3, before the k loop, found THD at ss rising from -55.05 dBc at 900 mVpp to -27.0 dBc at 950 mVpp instead of growing steadily. The gates of DCVC2's output-buffer PMOS sinks (XMPOP and XMNOP, nodes lpo and lno) reached vss, where a sink's Vsg can be no larger than the output voltage, which at -40 C on the slow process is too little to pull the output lower. The swing limit of 900 mVpp was still more than twice the 400 mVpp of the pin table, so no change was made for it. With the k loop the quads' third-order term sets the limit first at every corner (760 to 830 mVpp, `make swing` on cc4928f), and lpo stays at least 0.16 V above vss there.
+
+## Parked bias left diodes at their rails in power-down
+The first power-down cut parked every bias input at 0.4 V from the ibias pin and pulled Va, Vb and the outputs down, with the blocks still on vdd. An operating point with pd high on the schematic (that cut was never committed) gave 3.59 V of gate oxide voltage at ff, 3.6 V: a PMOS diode that carries picoamperes sits only 0.15 V under vdd (DCVC bias node pb at 3.45 V) and an NMOS node with nothing to hold it sits 0.01 to 0.04 V over vss (the return driver's s, the buffers' cpo and cno, the rescue gates gq1 and gq2), and a dozen DCVC devices span the two. At 3.6 V and 105 C the same cut drew 85 uA, because the output buffers at their trickle current fought the output pull-downs. Parking each such node needs a rail at vdd - 0.3 V that costs current. The fix takes the supply off the analog blocks: a PMOS switch feeds them from vdda, which power-down parks at 0.4 V, so no gate inside them sees more than vdda, and core1 keeps its drawing.
+
+## Operating point lost with the supply switch pulled up from vdd
+With the switch gate pulled up by a PMOS copy of the limiter current and pulled down to its clamp by a switch on en, Newton's gmin and source stepping both failed in every filter bench at tt, and the transient operating point left the servo out of regulation (Va at 0.34 V). Under a large gmin the nanoampere control nodes collapse, en falls, the pull-up turns the supply off, and as gmin shrinks the whole filter turns on at once. The switch gate now goes high only through a PMOS pass from the pd pin itself, so with no control the switch is on, and a 1 Mohm resistor from vdda biases the clamp in operation and draws nothing in power-down. Gmin stepping then completes.
+
+## Wake bench stopped in a steady power-down
+The first wake deck set pd to fall at 5 us, before the fixture's 10 us ramp time, so the pd source's PWL went back in time and every run stopped at 5.05 us with a time step too small at node ibias, whatever the options. pd now falls at 20 us.
