@@ -15,6 +15,20 @@ The oxide bench (benches/oxide.sp with tools/oxide.tcl) ramps the supply, vcm an
 
 These figures come from the CI run of commit 0badb29, with the k loop in. With vref absent, Va falls to about 0.2 V while the k loop's target stays near 2.4 V on vcm, so its input device XM17 turns off and its drain rises with the mirror diode toward vdd. Before the k loop the vref-absent column read 2.79, 2.43, 3.00 and 3.02 V, the most at the servo OTA's XM20 (CI run of 4d2e3fb). Before the rating repairs the same bench gave 3.52 V at ff at the rescue followers of both DCVCs, and 3.60 V with vref absent at the servo OTA's inputs, with the replica's x1 lifted to vdd.
 
+## Power-down
+
+The pd bench (benches/pd.sp with tools/oxide.tcl) takes the operating point with pd high, the supply, vref, vcm and ibias applied, and reads the largest |Vgs| or |Vgd| of every kit MOS from it. The analog blocks then hang from vdda, which the power-down control parks at 0.4 V, so the largest figure at every corner is the supply switch itself, gate at vdd and drain on vdda.
+
+| corner | power-down (V) | vdda (V) |
+|---|---|---|
+| tt | 2.86 | 0.44 |
+| ss | 2.57 | 0.43 |
+| ss_hot | 2.62 | 0.38 |
+| ff | 3.20 | 0.40 |
+| ss process, 3.6 V, 105 C | 3.20 | 0.40 |
+
+These figures come from the CI run of commit 17e008f (rows oxide_pd and oxide_pd_hot). In operation the settled figure at tt, ss and ss_hot is now the Vb pull-down of power-down, gate on pdn at vss and drain on Vb (2.80 to 2.88 V), and at ff a DCVC1 rescue follower (2.96 V).
+
 ## Beyond the corners
 
 With vref absent at 3.6 V and 105 C, a state outside the four corners, the servo holds Va near 2.8 V while Vb falls to about 0.2 V. Every quad's conductance then changes sign, the filter latches with each Z pair split to the rails, and DCVC1's buffer compensation nodes cpo and cno rail, which puts 3.60 V across XMPOA and XMNOA (`signoff sim signoff/redtow.toml oxide --corner ss_hot,ff --at vdd=3.6 --at temp=105 --samples 0` on 58fd3cb). The same latch at ss_hot gives the 3.00 V of the table. In operation at 3.6 V and 105 C the filter stays within 3.17 V (ff) and 3.05 V (ss). The state stands open in signoff/pending.
