@@ -10,12 +10,22 @@ source [file join $root tools datasheet.tcl]
 set tclsh [info nameofexecutable]
 set script [file join $root tools datasheet.tcl]
 
+# Build the case run: the committed run folder, with each corner's servo bench log from its text case
+set caseRun [file join $root build tcl datasheet_case redtow]
+file delete -force [file dirname $caseRun]
+file mkdir [file dirname $caseRun]
+file copy [file join $cases redtow] $caseRun
+foreach corner {tt ss} {
+    file mkdir [file join $caseRun spec servo $corner]
+    file copy [file join $cases servo_$corner.txt] [file join $caseRun spec servo $corner run.log]
+}
+
 # Copy the case run into a fresh scratch folder
 proc scratchRun {} {
-    global cases scratch
+    global cases scratch caseRun
     file delete -force $scratch
     file mkdir $scratch
-    file copy [file join $cases redtow] [file join $scratch redtow]
+    file copy $caseRun [file join $scratch redtow]
     file copy [file join $cases doc] [file join $scratch doc]
     return [file join $scratch redtow]
 }
@@ -48,8 +58,8 @@ proc generate {run {doc ""}} {
 
 # Rows of the case run
 proc caseRows {} {
-    global root cases
-    set run [file join $cases redtow]
+    global root cases caseRun
+    set run $caseRun
     set config [datasheet::configuration [file join $cases redtow.toml] $root]
     datasheet::rows [datasheet::table [file join $run spec table.md]] [dict get $config specs] \
         [datasheet::values [file join $run spec values.csv]] [datasheet::netlists $run] \
@@ -77,11 +87,11 @@ proc command {args} {
 }
 
 test datasheet-1.1 {table rows in their order} -body {
-    lmap row [datasheet::table [file join $cases redtow spec table.md]] {dict get $row unit}
+    lmap row [datasheet::table [file join $caseRun spec table.md]] {dict get $row unit}
 } -result {kHz dB dBc mV uV dB}
 
 test datasheet-1.2 {escaped bars stay in a cell} -body {
-    dict get [lindex [datasheet::table [file join $cases redtow spec table.md]] 1] row
+    dict get [lindex [datasheet::table [file join $caseRun spec table.md]] 1] row
 } -result {\|H\| at the measured f0 relative to the DC gain}
 
 test datasheet-1.3 {configuration with its include} -body {
@@ -91,11 +101,11 @@ test datasheet-1.3 {configuration with its include} -body {
 } -result {{tt ss} {f0 h_f0 thd noise_stretch offset model_match}}
 
 test datasheet-1.4 {quoted where with a comma} -body {
-    dict get [datasheet::values [file join $cases redtow spec values.csv]] offset
+    dict get [datasheet::values [file join $caseRun spec values.csv]] offset
 } -result schematic
 
 test datasheet-1.5 {bench cells tell the netlist} -body {
-    datasheet::netlists [file join $cases redtow]
+    datasheet::netlists $caseRun
 } -result {ac {extracted core1} thd schematic}
 
 test datasheet-2.1 {worst figure and corner of a row at its low end} -body {
@@ -123,12 +133,12 @@ test datasheet-2.6 {row without a figure carries its pending reason} -body {
 } -result {{} {} {not measured} {the Verilog-A DCVC model is not built yet}}
 
 test datasheet-2.7 {table line of the known row} -body {
-    set text [generate [file join $cases redtow]]
+    set text [generate $caseRun]
     string match "*\n| f0 | natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 96.1 | kHz | ss | extracted core1 | met |\n*" $text
 } -result 1
 
 test datasheet-2.8 {open rows name the failure and the pending reason} -body {
-    set text [generate [file join $cases redtow]]
+    set text [generate $caseRun]
     list [string match "*- thd is missed. The run reports: -52.5 dBc*not listed in signoff/pending*" $text] \
         [string match "*- model_match is not measured.*listed in signoff/pending: the Verilog-A DCVC model is not built yet.*" $text] \
         [string match "*- noise_stretch*" $text]
@@ -136,16 +146,16 @@ test datasheet-2.8 {open rows name the failure and the pending reason} -body {
 
 test datasheet-2.9 {run without inputs is named by HEAD} -body {
     set head [exec git -C $root rev-parse --short HEAD]
-    string match "*named by the commit checked out when this file was made, $head. It ended in SIGNOFF FAIL.*" [generate [file join $cases redtow]]
+    string match "*named by the commit checked out when this file was made, $head. It ended in SIGNOFF FAIL.*" [generate $caseRun]
 } -result 1
 
 test datasheet-2.10 {every marker filled, pins and plot commit in place} -body {
-    set text [generate [file join $cases redtow]]
+    set text [generate $caseRun]
     list [regexp {@[A-Z]+@} $text] [string match "*\n| vcm | input |*" $text] [string match "*on commit 0123abc*" $text]
 } -result {0 1 1}
 
 test datasheet-3.1 {trim map missing} -body {
-    string match "*The trim map has not been run yet*" [generate [file join $cases redtow]]
+    string match "*The trim map has not been run yet*" [generate $caseRun]
 } -result 1
 
 test datasheet-3.2 {trim map present} -setup {
@@ -189,7 +199,7 @@ test datasheet-5.3 {missing report} -setup {
 } -returnCodes error -match glob -result "sign-off report */report.json is missing or unreadable"
 
 test datasheet-5.4 {missing plot record} -body {
-    generate [file join $cases redtow] [file join $scratch nowhere]
+    generate $caseRun [file join $scratch nowhere]
 } -returnCodes error -match glob -result "plot record */plots.txt is missing; run make plots"
 
 test datasheet-5.5 {plot record naming a missing plot} -setup {
@@ -292,14 +302,14 @@ test datasheet-6.12 {README without its pin table} -setup {
 
 file delete -force $scratch
 test datasheet-servo-1 {servo operating point with the k loop active and open} -body {
-    datasheet::servoPoints [file join $cases redtow] {{name tt} {name ss}}
+    datasheet::servoPoints $caseRun {{name tt} {name ss}}
 } -result {| Corner | k | Va (V) | Vb (V) | d (V) | k loop target (V) | Va overdrive (V) | Va servo phase margin (deg) | k loop phase margin (deg) | k loop crossover (kHz) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 3.03 | 2.466 | 2.781 | 0.099 | 2.466 | 0.320 | 64.3 | 69.1 | 17.8 |
 | ss | 2.17 | 2.394 | 2.880 | 0.000 | 2.537 | 0.284 | 84.7 | open, loop gain at most -55.9 dB | none |}
 
 test datasheet-servo-2 {servo log missing at a corner} -body {
-    datasheet::servoPoints [file join $cases redtow] {{name tt} {name ff}}
+    datasheet::servoPoints $caseRun {{name tt} {name ff}}
 } -returnCodes error -match glob -result {*servo*ff*}
 
 test datasheet-servo-3 {servo figure that is no number} -setup {
@@ -380,7 +390,7 @@ test datasheet-6.2 {core1 run missing} -body {
 } -returnCodes error -match glob -result "sign-off report */report.json is missing or unreadable"
 
 test datasheet-6.3 {a run of another configuration} -body {
-    datasheet::layoutText [file join $cases redtow]
+    datasheet::layoutText $caseRun
 } -returnCodes error -match glob -result "*is a run of redtow, not core1"
 
 test datasheet-6.4 {core1 run without an area} -setup {

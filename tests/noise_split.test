@@ -3,8 +3,11 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+set cases [file join $root build tcl split_cases]
 source [file join $root tools noise_split.tcl]
+
+# Make the case plots and netlists, one of them a real ngspice noise run, into the build folder
+exec [info nameofexecutable] [file join $root tests cases make_split_cases.tcl] 2>@1
 
 # Check a figure against its expected value
 proc near {value expected tolerance} {

@@ -6,6 +6,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set argv0 ""
 source [file join $root tools rejection.tcl]
 set cases [file join $root tests cases]
+
+# Build the case run folder, each sample's log from its text case
+set runs [file join $root build tcl rejection_case]
+file delete -force $runs
+foreach sample {1 2} {
+    file mkdir [file join $runs tt_sample_$sample]
+    file copy [file join $cases rejection_sample_$sample.txt] [file join $runs tt_sample_$sample run.log]
+}
 set tclsh [info nameofexecutable]
 set script [file join $root tools rejection.tcl]
 
@@ -21,7 +29,7 @@ proc sample {worst name} {
 }
 
 test figures-read {the nine figures and the worst of one log} -body {
-    set found [rejection::figures [file join $cases rejection tt_sample_1 run.log]]
+    set found [rejection::figures [file join $runs tt_sample_1 run.log]]
     list [dict size $found] [dict get $found psrr_1k_db] [dict get $found vcmrr_100k_db] [dict get $found rejection_db]
 } -result {10 7.9e+01 3.12e+01 3.12e+01}
 
@@ -60,26 +68,26 @@ test worst-empty {no samples fails} -body {
 } -returnCodes error -match glob -result {*no sample*}
 
 test collect-folder {every sample folder of a run is read} -body {
-    set samples [rejection::collect [file join $cases rejection] tt 2]
+    set samples [rejection::collect $runs tt 2]
     list [dict keys $samples] [rejection::worst $samples]
 } -result {{1 2} {2 vref 10k 3.01e+01}}
 
 test collect-short {a run with fewer samples than asked for fails} -body {
-    rejection::collect [file join $cases rejection] tt 3
+    rejection::collect $runs tt 3
 } -returnCodes error -match glob -result {*tt_sample_3*missing}
 
 test collect-count {a sample count that is not a positive integer fails} -body {
-    rejection::collect [file join $cases rejection] tt 0
+    rejection::collect $runs tt 0
 } -returnCodes error -match glob -result {*positive integer*}
 
 test command-table {the command prints one row a sample and the worst} -body {
-    set output [exec $tclsh $script [file join $cases rejection] tt 2]
+    set output [exec $tclsh $script $runs tt 2]
     set lines [split $output \n]
     list [llength $lines] [lindex [lindex $lines 2] 0] [lindex [lindex $lines 3] end] [lindex $lines end]
 } -result {5 1 30.1 {worst: 30.10 dB, sample 2, vref at 10 kHz (design target 60.0 dB)}}
 
 test command-fails {the command fails on a short run} -body {
-    list [catch {exec $tclsh $script [file join $cases rejection] tt 3 2>@1} output] [string match {rejection: *missing*} $output]
+    list [catch {exec $tclsh $script $runs tt 3 2>@1} output] [string match {rejection: *missing*} $output]
 } -result {1 1}
 
 cleanupTests

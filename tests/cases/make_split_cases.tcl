@@ -1,4 +1,5 @@
 # Noise split case generator
+# tests/noise_split.test runs it first and reads its cases from build/tcl/split_cases, so no generated case is committed.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -6,11 +7,11 @@ set scratch [file join $root build tcl split_cases]
 set stamp "# Made by tests/cases/make_split_cases.tcl"
 
 proc write {name text} {
-    global here
-    set fh [open [file join $here $name] w]
+    global scratch
+    file mkdir $scratch
+    set fh [open [file join $scratch $name] w]
     puts -nonewline $fh $text
     close $fh
-    puts "wrote $name"
 }
 
 # Flat densities in V/rtHz, and one flicker generator of 8e-8 V/rtHz at 1 Hz
