@@ -83,7 +83,7 @@ Figures from `signoff run signoff/redtow.toml` on commit 17e008f (CI, 28.0 min f
 
 Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.15 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 68.8 to 74.2 degrees of phase margin at 15.5 to 20.9 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.7 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The power-down control added devices, so the mismatch samples are drawn anew: the thd_mismatch row gives -60.35 dBc at worst (ff sample 5), against -55.43 dBc in the samples of the run before, where the quads' beta mismatch set the second harmonic ("Design failures", section "Second harmonic under mismatch at ff"), and the offset sigma is 4.68 mV. The triode margin is 207.2 mV at ss and 164 to 235 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.80 to 2.96 V, the most at ff on a DCVC1 rescue follower, and at the other corners on the Vb pull-down, gate on pdn at vss and drain on Vb) and with vref absent (2.59 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.803 to 0.849 mA over the corners, and the analog supply switch drops 7.0 to 15.8 mV of it. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match).
 
-In power-down (pd at vdd, ibias applied) the filter draws 0.099 uA at tt, 0.026 uA at ss, 0.050 uA at ss_hot and 0.157 uA at ff from vdd, vref and vcm together (row idd_pd, at most 1 uA), and 0.127 uA at 3.6 V and 105 C on the slow process. The ibias pin keeps taking its 10 uA, through the park resistor, at 0.40 to 0.59 V, and the pd pin takes at most 70 nA. The outputs sit at most 2.3 mV above vss (ss_hot). The largest gate oxide voltage in power-down is 2.86 V at tt, 2.57 V at ss, 2.62 V at ss_hot, 3.20 V at ff and 3.20 V at 3.6 V and 105 C, each on the analog supply switch, gate at vdd and drain on the 0.4 V park level. When pd falls the filter settles within 82.2 us at tt, 98.8 us at ss, 56.1 us at ss_hot and 63.8 us at ff (row wake), the worse of a wake from the settled power-down state and a start with the internal pd node preset high and Vb at vss. The planted faults, three in the circuits (one of them the vref string left closed in power-down, which idd_pd catches) and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows, among them the stretch noise row, supply and reference rejection, the start-up decks' run time, vref absent at 3.6 V and 105 C, and core2's layout. `doc/failures.md` records each design failure with its cause and fix.
+In the same run, in power-down (pd at vdd, ibias applied), the filter draws 0.099 uA at tt, 0.026 uA at ss, 0.050 uA at ss_hot and 0.157 uA at ff from vdd, vref and vcm together (row idd_pd, at most 1 uA), and 0.127 uA at 3.6 V and 105 C on the slow process. The ibias pin keeps taking its 10 uA, through the park resistor, at 0.40 to 0.59 V, and the pd pin takes at most 70 nA. The outputs sit at most 2.3 mV above vss (ss_hot). The largest gate oxide voltage in power-down is 2.86 V at tt, 2.57 V at ss, 2.62 V at ss_hot, 3.20 V at ff and 3.20 V at 3.6 V and 105 C, each on the analog supply switch, gate at vdd and drain on the 0.4 V park level. When pd falls the filter settles within 82.2 us at tt, 98.8 us at ss, 56.1 us at ss_hot and 63.8 us at ff (row wake), the worse of a wake from the settled power-down state and a start with the internal pd node preset high and Vb at vss. The planted faults, three in the circuits (one of them the vref string left closed in power-down, which idd_pd catches) and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows, among them the stretch noise row, supply and reference rejection, the start-up decks' run time, vref absent at 3.6 V and 105 C, and core2's layout. `doc/failures.md` records each design failure with its cause and fix.
 
 The extracted core re-derives CpZ. In the CI run of 3c361b0, Magic's extraction of core1 adds 0.21 pF of wiring at Z1+ and 0.23 pF at Z1-, so CpZ is about 12.45 pF against 12.25 pF in the DCVC alone (`signoff sim` of dcvc1 at tt on 9ce3b78), and eight 107 um cap_cmim units (137.5 pF) leave each Z node at 150.0 pF. C-hat is therefore unchanged. The wire estimates of the schematic core1, used by the thd and margin benches, now carry the extracted wiring.
 
