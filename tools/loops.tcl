@@ -1,0 +1,481 @@
+# Feedback loops of the whole filter
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here bench.tcl]
+
+namespace eval loops {
+    # loop, cell, gate node, instance path and the driver's node in the filter
+    # DCVC1 moves into core1 when core1 is extracted. A refbuf's out is a port, named p or n in the servo.
+    variable sites {
+        xcm1 dcvc s xdut.xcore1.xdcvc1 xdut.xcore1.xdcvc1.s
+        xcm2 dcvc s xdut.xdcvc2 xdut.xdcvc2.s
+        refp refbuf out xdut.xservo.xbp xdut.xservo.p
+        refn refbuf out xdut.xservo.xbn xdut.xservo.n
+        vbreg vb_gen tap xdut.xservo.xvb xdut.xservo.xvb.tap
+    }
+    # the regulator's closed-loop step: start and length of the run, in seconds
+    variable stepAt 0.5e-6
+    variable stepStop 10.5e-6
+    # largest difference of any node between the settled transient and the operating point,
+    # above which the operating point counts as another state
+    variable driftLimit 0.05
+}
+
+# Split the gate node of every MOS in one cell and put a series source and a shunt source at the break
+# The series source's plus end faces the gates and its minus end the driver; the shunt source feeds the driver.
+proc loops::cut {text cell node {step ""}} {
+    set cell [string tolower $cell]
+    set node [string tolower $node]
+    set load ${node}_loop
+    set out {}
+    set inside 0
+    set found 0
+    set gates 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+        } elseif {$inside && $first eq ".ends"} {
+            if {$gates == 0} {
+                error "no MOS of $cell has its gate on $node"
+            }
+            lappend out "* loop break at the gates on $node" \
+                "Vloop $load $node dc 0 ac 0$step" "Iloop 0 $node dc 0 ac 0"
+            set inside 0
+        } elseif {$inside} {
+            if {[string index $first 0] eq "+"} {
+                error "line $number continues a line in $cell, which the break can't edit"
+            }
+            if {[lsearch -exact $words $load] >= 0} {
+                error "$cell already has a node $load"
+            }
+            if {[string index $first 0] eq "x" && [regexp {^sg13_(hv|lv)_[np]mos$} [lindex $words 5]]
+                    && [lindex $words 2] eq $node} {
+                set original [regexp -all -inline {\S+} $line]
+                lset original 2 $load
+                set line [join $original]
+                incr gates
+            }
+        }
+        lappend out $line
+    }
+    if {$found != 1} {
+        error "the netlist defines $cell $found times, not once"
+    }
+    return [join $out \n]
+}
+
+# Read the last point of every node voltage in an ASCII raw file
+proc loops::endstate {path} {
+    set text [wrdata::filled $path "transient end state"]
+    set lines [split $text \n]
+    set count ""
+    set points ""
+    set names {}
+    set values {}
+    set section head
+    foreach line $lines {
+        switch -- $section {
+            head {
+                regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
+                regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
+                if {[string trim $line] eq "Variables:"} {
+                    set section names
+                }
+            }
+            names {
+                if {[string trim $line] eq "Values:"} {
+                    set section values
+                    continue
+                }
+                if {[llength $line] != 3} {
+                    error "$path has a garbled variable line '$line'"
+                }
+                lappend names [lindex $line 1] [lindex $line 2]
+            }
+            values {
+                lappend values {*}$line
+            }
+        }
+    }
+    if {$count eq "" || $points eq "" || $section ne "values"} {
+        error "$path is not an ASCII raw file"
+    }
+    if {$points < 1} {
+        error "$path holds no point"
+    }
+    if {[llength $names] != 2 * $count || [llength $values] != $points * ($count + 1)} {
+        error "$path lists [expr {[llength $names] / 2}] names and [llength $values] values\
+            for $count variables at $points points"
+    }
+    set last [lrange $values end-[expr {$count - 1}] end]
+    set state [dict create]
+    foreach {name type} $names value $last {
+        if {![wrdata::finite $value]} {
+            error "$path has a garbled value '$value' for $name"
+        }
+        if {$type eq "voltage" && [regexp {^v\((.+)\)$} $name -> node] && ![string match *#* $node]} {
+            dict set state $node $value
+        }
+    }
+    if {![dict size $state]} {
+        error "$path holds no node voltage"
+    }
+    return $state
+}
+
+# Write node voltages as .nodeset lines
+proc loops::nodesets {state deck source} {
+    set lines [list "* Generated by loops::nodesets from $source: the end of the power-up transient"]
+    dict for {node value} $state {
+        if {![regexp {^[A-Za-z0-9_.]+$} $node]} {
+            error "node '$node' can't take a .nodeset"
+        }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    set fh [open $deck w]
+    puts $fh [join $lines \n]
+    close $fh
+    return [dict size $state]
+}
+
+# Nets of a cell that only capacitors and resistors of a teraohm or more reach, whose DC level is arbitrary
+proc loops::floating {text cell} {
+    set cell [string tolower $cell]
+    set inside 0
+    set nets {}
+    set driven {}
+    foreach line [split [string tolower $text] \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            if {$inside} {
+                lappend driven {*}[lsearch -all -inline -not [lrange $words 2 end] *=*]
+            }
+            continue
+        }
+        if {!$inside || $first eq "" || [string index $first 0] in {* + .}} {
+            set inside [expr {$inside && $first ne ".ends"}]
+            continue
+        }
+        set type [string index $first 0]
+        set terminals [lsearch -all -inline -not [lrange $words 1 end] *=*]
+        if {$type eq "c" || ($type eq "r" && [llength $terminals] == 3
+                && [string is double -strict [lindex $terminals 2]] && [lindex $terminals 2] >= 1e12)} {
+            lappend nets {*}[lrange $terminals 0 1]
+        } else {
+            lappend driven {*}$terminals
+        }
+    }
+    set result {}
+    foreach net [lsort -unique $nets] {
+        if {$net ni $driven && $net ne "0"} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# Largest difference between the nodes of a state and a printed operating point: {volts node}
+proc loops::drift {state printed} {
+    set text [wrdata::filled $printed "operating point"]
+    set op [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![wrdata::finite $value]} {
+            error "operating point $printed has a line that is not 'name = number': '$line'"
+        }
+        dict set op [string tolower $name] $value
+    }
+    set worst 0.0
+    set where ""
+    dict for {node value} $state {
+        set key [string tolower $node]
+        if {![dict exists $op $key]} {
+            error "operating point $printed has no node $node"
+        }
+        set difference [expr {abs([dict get $op $key] - $value)}]
+        if {$where eq "" || $difference > $worst} {
+            set worst $difference
+            set where $node
+        }
+    }
+    if {$where eq ""} {
+        error "the state to compare with $printed is empty"
+    }
+    list $worst $where
+}
+
+# Read rows of frequency, real and imaginary part from a wrdata file
+proc loops::response {path} {
+    set rows {}
+    set previous ""
+    foreach {number words} [wrdata::lines $path "return ratio"] {
+        if {[llength $words] != 3} {
+            error "$path line $number does not hold frequency, real and imaginary part"
+        }
+        foreach word $words {
+            if {![wrdata::finite $word]} {
+                error "$path line $number has '$word', not a number"
+            }
+        }
+        lassign $words f re im
+        if {$f <= 0 || ($previous ne "" && $f <= $previous)} {
+            error "$path line $number: frequencies must be positive and rise, $f after $previous"
+        }
+        set previous $f
+        lappend rows [list $f $re $im]
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than two frequencies"
+    }
+    return $rows
+}
+
+# Phase margin, its crossover and the gain margin of a return ratio
+# The ratio must be negative feedback with a gain over one at the lowest frequency. Every unity
+# crossing counts, and the least margin is kept; the gain margin is the least over the phase
+# crossings of -180 degrees (and each further turn) where the gain is under one.
+proc loops::margins {rows} {
+    set pi [expr {acos(-1)}]
+    set points {}
+    set previous ""
+    foreach row $rows {
+        lassign $row f re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0} {
+            error "the return ratio is zero at $f Hz"
+        }
+        set phase [expr {atan2($im, $re) * 180 / $pi}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360 * round(($phase - $previous) / 360.0)}]
+        }
+        set previous $phase
+        lappend points [list [expr {log10($f)}] [expr {20 * log10($magnitude)}] $phase]
+    }
+    lassign [lindex $rows 0] f0 re0 im0
+    set start [lindex $points 0 2]
+    if {$re0 <= 0} {
+        return -code error -errorcode {LOOPS POSITIVE} \
+            "the return ratio starts at [format %.1f $start] degrees at $f0 Hz, so its crossover phase is no margin"
+    }
+    if {[lindex $points 0 1] <= 0} {
+        error "the return ratio is under one at $f0 Hz, so the loop has no crossover"
+    }
+    if {[lindex $points end 1] >= 0} {
+        error "the return ratio is still over one at [lindex $rows end 0] Hz"
+    }
+
+    set result [dict create start_deg $start]
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a xa ga pa
+        lassign $b xb gb pb
+        if {$ga != $gb && (($ga >= 0) != ($gb >= 0))} {
+            set share [expr {$ga / ($ga - $gb)}]
+            set margin [expr {180 + $pa + $share * ($pb - $pa)}]
+            if {![dict exists $result pm_deg] || $margin < [dict get $result pm_deg]} {
+                dict set result pm_deg $margin
+                dict set result fc_hz [expr {10 ** ($xa + $share * ($xb - $xa))}]
+            }
+        }
+        # phase crossings of -180 - 360 k
+        set turn [expr {floor(($pa + 180) / 360.0)}]
+        set edge [expr {-180 + 360 * $turn}]
+        if {$pb < $edge || $pb >= $edge + 360} {
+            set target [expr {$pb < $edge ? $edge : $edge + 360}]
+            set share [expr {($target - $pa) / ($pb - $pa)}]
+            set gain [expr {$ga + $share * ($gb - $ga)}]
+            if {$gain < 0 && (![dict exists $result gm_db] || -$gain < [dict get $result gm_db])} {
+                dict set result gm_db [expr {-$gain}]
+            }
+        }
+    }
+    return $result
+}
+
+# Overshoot of a step response in percent of its final change
+# The value before the step is the last sample before at; the final value is the mean of the last fifth.
+proc loops::overshoot {path at} {
+    set times {}
+    set values {}
+    foreach {number words} [wrdata::lines $path "step response"] {
+        if {[llength $words] != 2 || ![wrdata::finite [lindex $words 0]] || ![wrdata::finite [lindex $words 1]]} {
+            error "$path line $number does not hold a time and a value"
+        }
+        if {[llength $times] && [lindex $words 0] < [lindex $times end]} {
+            error "$path line $number goes back in time"
+        }
+        lappend times [lindex $words 0]
+        lappend values [lindex $words 1]
+    }
+    if {![llength $times] || [lindex $times 0] >= $at || [lindex $times end] <= $at} {
+        error "$path does not span the step at $at s"
+    }
+    set stop [lindex $times end]
+    set tail [expr {$stop - ($stop - $at) / 5.0}]
+    set before ""
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t < $at} {
+            set before $v
+        } elseif {$t >= $tail} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    set final [expr {$sum / $count}]
+    set change [expr {$final - $before}]
+    if {$change == 0} {
+        error "$path does not move after the step at $at s"
+    }
+    set peak 0.0
+    foreach t $times v $values {
+        if {$t >= $at} {
+            set peak [expr {max($peak, ($v - $before) / $change)}]
+        }
+    }
+    list [expr {100 * ($peak - 1)}] $change
+}
+
+# The sites of this netlist, with DCVC1 inside an extracted core1
+proc loops::places {text} {
+    variable sites
+    set flat [expr {![regexp -nocase -line {^\s*x\S*\s.*\mdcvc\M} [core $text]]}]
+    set result {}
+    foreach {name cell node path driver} $sites {
+        if {$name eq "xcm1" && $flat} {
+            lassign {core1 xdcvc1_s xdut.xcore1 xdut.xcore1.xdcvc1_s} cell node path driver
+        }
+        lappend result $name $cell $node $path $driver
+    }
+    return $result
+}
+
+# The text of core1's subcircuit
+proc loops::core {text} {
+    if {![regexp -nocase {\n\.subckt\s+core1\s.*?\n\.ends} "\n$text" body]} {
+        error "the netlist has no core1"
+    }
+    return $body
+}
+
+# Control lines: both injections at each break, the return ratio written out, then the regulator's step
+proc loops::control {places} {
+    variable stepStop
+    set lines {.control "* quiet inputs, so only the injection drives the loop" \
+        "alter @vinp\[acmag\] = 0" "alter @vinn\[acmag\] = 0" op "print all > loops_op.txt" \
+        "let servo_error = abs(v(xdut.xservo.x1)-v(xdut.xservo.x2))" "if servo_error > 10m" \
+        {  echo "ERROR: servo out of regulation at the operating point, replica X pair $&servo_error V apart"} \
+        "  quit 1" end}
+    set saved {}
+    foreach {name cell node path driver} $places {
+        lappend saved v($driver) v($path.${node}_loop) i(v.$path.vloop)
+    }
+    lappend lines "save [join $saved]"
+    foreach {name cell node path driver} $places {
+        set driver v($driver)
+        set load v($path.${node}_loop)
+        lappend lines "" "* $name: voltage, then current, at the gates on $path.$node" \
+            "alter @v.$path.vloop\[acmag\] = 1" "ac dec 20 10 100meg" "let tv = -$driver/$load" \
+            "set voltage_run = \$curplot" "alter @v.$path.vloop\[acmag\] = 0" \
+            "alter @i.$path.iloop\[acmag\] = 1" "ac dec 20 10 100meg" "let is = -i(v.$path.vloop)" \
+            "let ti = (1 - is)/is" "let tv2 = {\$voltage_run}.tv" "let t = (tv2*ti - 1)/(tv2 + ti + 2)" \
+            "wrdata loop_$name.dat t" "alter @i.$path.iloop\[acmag\] = 0"
+        if {$name eq "vbreg"} {
+            set tap $driver
+        }
+    }
+    lappend lines "" "* regulator step, 1 mV in series at its gate" "save $tap" \
+        "tran 20n $stepStop 0 20n" "wrdata step_vbreg.dat $tap" .endc
+    return $lines
+}
+
+proc loops::main {argv} {
+    variable stepAt
+    variable driftLimit
+    set options [dict create name loops trim "" corner "" dir "" swap {} seed ""]
+    foreach {key value} $argv {
+        switch -- $key {
+            --corner { dict set options corner $value }
+            --dir { dict set options dir $value }
+            --seed { dict set options seed $value }
+            default { error "usage: loops.tcl ?--corner NAME? ?--dir FOLDER? ?--seed N?" }
+        }
+    }
+    set options [simlib::setup $options loops]
+    set dir [dict get $options dir]
+    set code [bench::choose $options]
+
+    # the cells with every loop broken
+    if {[dict get $options netlist] ne ""} {
+        set text [wrdata::filled [dict get $options netlist] "cell netlist"]
+    } else {
+        set text ""
+        foreach cell [concat $bench::leaves core1] {
+            append text [wrdata::filled [file join $bench::root circuits $cell.spice] "cell $cell"] \n
+        }
+    }
+    set text [simlib::once $text]
+    set places [places $text]
+    set done {}
+    foreach {name cell node path driver} $places {
+        if {$cell in $done} continue
+        set step [expr {$cell eq "vb_gen" ? " pwl(0 0 $stepAt 0 [expr {$stepAt + 1e-9}] {loop_step})" : ""}]
+        set text [cut $text $cell $node $step]
+        lappend done $cell
+    }
+    set cells [file join $dir cells_loops.spice]
+    set fh [open $cells w]
+    puts $fh $text
+    close $fh
+    dict set options netlist $cells
+
+    # settled state of a power-up transient
+    bench::simulate $options loops_up {} $code loops_up
+    set state [endstate [file join $dir loops_up.raw]]
+    set loose [lmap net [floating $text core1] {string cat xdut.xcore1. $net}]
+    set state [dict filter $state script {node value} {expr {$node ni $loose}}]
+    puts "loops_up: [llength $loose] floating nets of core1 left out of the comparison"
+    set count [nodesets $state [file join $dir loops_end.inc] loops_up.raw]
+    puts "loops_up: $count node voltages at the end of the power-up"
+    set bench::opseed [file join $dir loops_end.inc]
+
+    # breaks, injections and the step
+    bench::simulate $options loops {} $code loops [control $places]
+    lassign [drift $state [file join $dir loops_op.txt]] worst node
+    puts "op_drift_mv = [format %.3f [expr {$worst * 1e3}]]"
+    if {$worst > $driftLimit} {
+        error "the operating point lies [format %.1f [expr {$worst * 1e3}]] mV from the settled transient at $node"
+    }
+    foreach {name cell node path driver} $places {
+        set rows [response [file join $dir loop_$name.dat]]
+        # where the k loop acts, its integrator closes through the regulator's gate too
+        if {[catch {margins $rows} found how]} {
+            if {$name eq "vbreg" && [dict get $how -errorcode] eq {LOOPS POSITIVE}} {
+                puts "$name: $found"
+                continue
+            }
+            error "$name: $found"
+        }
+        puts "${name}_pm_deg = [format %.2f [dict get $found pm_deg]]"
+        puts "${name}_fc_mhz = [format %.4f [expr {[dict get $found fc_hz] / 1e6}]]"
+        if {[dict exists $found gm_db]} {
+            puts "${name}_gm_db = [format %.2f [dict get $found gm_db]]"
+        }
+    }
+    lassign [overshoot [file join $dir step_vbreg.dat] $stepAt] percent change
+    puts "vbreg_step_mv = [format %.4f [expr {$change * 1e3}]]"
+    puts "vbreg_step_pct = [format %.2f $percent]"
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {loops::main $argv} message]} {
+        puts stderr "loops: $message"
+        exit 1
+    }
+}
