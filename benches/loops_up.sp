@@ -11,7 +11,7 @@
 .control
 * Keep only the last microsecond, whose end seeds the loop deck's operating point.
 set filetype=ascii
-tran 0.5u 300u 299u 0.5u
+tran 0.5u 200u 199u 0.5u
 write loops_up.raw
 let servo_error = abs(v(xdut.xservo.x1)-v(xdut.xservo.x2))
 let servo_end = servo_error[length(servo_error)-1]

@@ -90,7 +90,7 @@ XMSB ks2 d2 nsb vss sg13_hv_nmos w={xs*3.75u} l=2u ; quarter copy of the X2 shun
 XRSB nsb vss vss rppd w={xs*1u} l=368u ; as XRSA
 XMSBC s cn ks2 vss sg13_hv_nmos w={xs*2.5u} l=1u ; as XMSAC
 XMSR s pb vdd vdd sg13_hv_pmos w={xs*5u} l=2u ; half a shunt quiescent current, the sum of the quarter copies
-XCS s vss cap_cmim w=28u l=28u ; dominant pole of the return loop
+XCS s vss cap_cmim w={28u*sqrt(xs)} l={28u*sqrt(xs)} ; dominant pole of the return loop, its area scaled with the sense copies and drivers so the crossover stays under 1 MHz, clear of the X nodes and level shifts
 
 * class-AB return driver
 XMDA vss s ua ua sg13_hv_pmos w=10u l=0.5u ; level shift up for the NMOS output gate

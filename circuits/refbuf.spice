@@ -19,7 +19,7 @@ XM10 out bp vdd vdd sg13_hv_pmos w=160u l=4u ; 40 uA pull-up leaves 20 uA in XM9
 
 * Compensate the loop
 XR1 o1 cz vss rppd w=1u l=38u ; 10 kohm moves the zero into the left half plane
-XC1 cz out cap_cmim w=36u l=36u ; about 2 pF, step overshoot under 5 percent into the replica
+XC1 cz out cap_cmim w=51u l=51u ; about 4 pF puts the crossover near 0.8 MHz, under the second pole at ff
 
 * Add wire loads
 XCW1 out vss cparasitic c=30f ; wire estimate

@@ -16,7 +16,7 @@ XM7 vb g vdd vdd sg13_hv_pmos w=16u l=2u ; W/L of 8 drops under 0.12 V at 6 uA, 
 
 * Compensate the loop
 XR1 g cz vss rppd w=1u l=38u ; 10 kohm, near 1/gm of the pass device
-XC1 cz vb cap_cmim w=52u l=52u ; about 4 pF splits the gate pole from the vb pole
+XC1 cz vb cap_cmim w=73u l=73u ; about 8 pF splits the gate pole from the vb pole and holds the crossover under the vb pole with XM7 saturated
 
 * Divide vb by 1.6
 XR2 vb s1 vss rhigh w=2u l=88u ; 60 kohm unit, 6 uA through the string
