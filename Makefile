@@ -18,10 +18,11 @@ test: unit layout build/layout/core1_lvs.spice signoff
 unit:
 	tclsh tests/all.tcl
 
+# each configuration's CPU time (user plus system, its children included) is printed after its verdict
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		/usr/bin/time -f "cpu: $$config took %U s user and %S s system" signoff run $$config || exit 1; \
 	done
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
