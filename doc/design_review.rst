@@ -300,3 +300,21 @@ Revision 4 of the plan (device ratings, the k loop on Vb and power-down) was rea
 In the CI run of commit cc4928f every row named in this table for K1 and K5 is met. The rows startup (57.0 to 92.1 us) and startup_live (42.9 to 96.9 us) settle within 200 us with Vb and the k loop's integrator preset at either rail against each Va preset, which also completes the Vb preset that U3 named. k_loop_pm is 68.8 to 74.2 degrees at crossovers of 15.6 to 21.0 kHz, against 53.3 to 88.7 kHz for the Va servo, and pair_crossings and va_crossings find one crossing in each of the 120 samples. The k loop holds k at 3.04 (tt), 3.22 (ss) and 3.32 (ff), and at ss_hot d rests at 0 with k at 2.16, so the own row noise_margin is met at 70.2 to 87.8 uV. oxide_v_noref is 2.60 to 3.17 V, the most at the k loop's input device with vref absent at ff.
 
 In the CI run of commit 17e008f the power-down rows are met at every corner: idd_pd 0.026 to 0.157 uA with the ibias pin's 10 uA left out, out_pd at most 2.3 mV, oxide_pd 2.57 to 3.20 V and 3.20 V at 3.6 V and 105 C (each on the supply switch, gate at vdd and drain at the park level), and wake 49.4 to 98.8 us, the case with the internal pd node preset high and Vb at vss included. The planted slip pd_string_closed (the vref string left closed) is caught by idd_pd. K2's limiter levels come from the supply-only diode stack that the trim pins already used, which now lives in the power-down control and feeds the trim DAC as well.
+
+Review of the built revision 4
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W3
+     - DCVC1's X common-mode return (39.4 degrees at ff) and the 1.3 V tap buffer (40.0 degrees) missed 45 degrees.
+     - degrades
+     - XCS scaled with xs, and both Miller capacitors doubled.
+     - Own rows xcm1_pm, xcm2_pm, refbuf_p_pm, refbuf_n_pm, vbreg_pm and vbreg_step.

@@ -567,7 +567,7 @@ proc datasheet::trimText {doc} {
 }
 
 # Tabulate some rows at every corner from values.csv: rows is a list of name and heading
-# A row that prints several values at a corner (one a case) shows the largest, since every row tabulated here has a maximum.
+# A row that prints several values at a corner (one a case) shows the largest, since every such row tabulated here has a maximum.
 proc datasheet::perCorner {path corners rows} {
     set found [dict create]
     set number 0
@@ -725,6 +725,10 @@ proc datasheet::generate {options} {
         @SUPPLY@ [perCorner [file join $run spec values.csv] [dict get $config corners] \
             {idd_corners "Supply current (mA)" oxide_v "Largest gate oxide voltage, settled (V)" \
             oxide_v_noref "The same with vref absent (V)"}] \
+        @LOOPS@ [perCorner [file join $run spec values.csv] [dict get $config corners] \
+            {xcm1_pm "DCVC1 X return (deg)" xcm2_pm "DCVC2 X return (deg)" \
+            refbuf_p_pm "1.3 V tap buffer (deg)" refbuf_n_pm "1.1 V tap buffer (deg)" \
+            vbreg_step "Vb regulator step overshoot (%)"}] \
         @POWERDOWN@ [perCorner [file join $run spec values.csv] [dict get $config corners] \
             {idd_pd "Current from vdd, vref and vcm (uA)" out_pd "Outputs above vss (mV)" \
             oxide_pd "Largest gate oxide voltage (V)" wake "Wake, worse case (us)"}]]

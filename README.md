@@ -36,54 +36,62 @@ G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fr
 ## Results
 
 <!-- results: written by tools/results.tcl -->
-Figures from `signoff run signoff/redtow.toml` on commit 17e008f (CI, 28.0 min for make test on 8 cores). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late, ibias_late, overload, oxide, pd and wake decks run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
+Figures from `signoff run signoff/redtow.toml` on commit e923539 (40.4 min on 8 cores, run outside CI). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late, ibias_late, overload, oxide, pd and wake decks and the loops bench run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | natural frequency, with the trim code chosen at 27 C and 3.3 V held | at least 95, at most 105 | 101.81 | kHz | ff | 99.545 | 101.81 | met on the schematic |
 | \|H\| at the measured f0 relative to the DC gain | at least -3.6, at most -2.4 | -3.1131 | dB | ff | -3.1131 | -2.9633 | met on the schematic |
 | integrated output noise from 100 Hz to 500 kHz, .noise | at most 120 | 87.737 | uV | tt | 70.17 | 87.737 | met on the schematic |
-| 10 kHz sine of 400 mVpp differential | at most -55 | -65.485 | dBc | ff | -67.177 | -65.485 | met on the schematic |
-| least saturation margin of any quad device at full swing | at least 150 | 207.24 | mV | ss | 207.24 | 207.24 | met on the schematic |
-| output offset with no offset trim | at most 6 | 4.681 | mV | tt, sigma of 30 samples | 4.681 | 4.681 | met on the schematic |
+| 10 kHz sine of 400 mVpp differential | at most -55 | -65.487 | dBc | ff | -67.181 | -65.487 | met on the schematic |
+| least saturation margin of any quad device at full swing | at least 150 | 207.23 | mV | ss | 207.23 | 207.23 | met on the schematic |
+| output offset with no offset trim | at most 6 | 4.6313 | mV | tt, sigma of 30 samples | 4.6313 | 4.6313 | met on the schematic |
 | supply current from a settled transient | at most 1 | 0.84386 | mA | tt | 0.84386 | 0.84386 | met on the schematic |
 | noise_stretch | at most 80 | 87.737 | uV | tt | 70.17 | 87.737 | missed on the schematic (stretch) |
-| thd_stretch | at most -65 | -65.485 | dBc | ff | -67.177 | -65.485 | met on the schematic (stretch) |
+| thd_stretch | at most -65 | -65.487 | dBc | ff | -67.181 | -65.487 | met on the schematic (stretch) |
 | output over input amplitude of the 10 kHz transient | at least -0.5, at most 0.5 | -0.0435 | dB | tt | -0.0435 | -0.0435 | met on the schematic |
 | attenuation at 1 MHz relative to DC, every corner | at least 35 | 39.328 | dB | ff | 39.328 | 39.749 | met on the schematic |
-| phase margin of the replica-conductance servo loop | at least 45 | 63.699 | deg | ss | 63.699 | 84.912 | met on the schematic |
-| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 1.5902 | % | ff | 0.055181 | 1.5902 | met on the schematic |
-| from the start of a 10 us supply ramp, worst over Va and every Z node preset at either rail, until Va is within 2 mV of its final value and every output within 25 mV of vcm | at most 200 | 96.932 | us | ss | 59.054 | 96.932 | met on the schematic |
+| phase margin of the replica-conductance servo loop | at least 45 | 63.337 | deg | ss | 63.337 | 85.189 | met on the schematic |
+| overshoot of each DCVC as a unity-gain quad amplifier to a 20 mV step, at its own filter load | at most 10 | 1.5914 | % | ff | 0.055181 | 1.5914 | met on the schematic |
+| from the start of a 10 us supply ramp, worst over Va and every Z node preset at either rail, until Va is within 2 mV of its final value and every output within 25 mV of vcm | at most 200 | 96.492 | us | ss | 59.975 | 96.492 | met on the schematic |
 | largest \|H\| difference from 100 Hz to 300 kHz, Verilog-A DCVC against transistors, parameters from the same corner's block benches | at most 0.5 | 0.2484 | dB | ff | 0.1859 | 0.2484 | met on the schematic |
 | natural frequency at typical with the trim code chosen there | at least 95, at most 105 | 99.545 | kHz | tt | 99.545 | 99.545 | met on the schematic |
-| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 101.14 | kHz | tt sample 20 | 98.906 | 101.14 | met on the schematic |
+| natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 101.06 | kHz | tt sample 29 | 98.972 | 101.06 | met on the schematic |
 | 1 where the chosen trim code is 0 or 15 | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 97.24 | kHz | tt temp=105 sample 29 | 97.24 | 102.13 | met on the schematic |
-| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -60.346 | dBc | ff sample 5 | -67.17 | -60.346 | met on the schematic |
-| release of Va and every Z node from either rail (all high, all low, each Z pair split both ways, with Va at either rail), supply already up | at most 200 | 96.929 | us | ss | 42.702 | 96.929 | met on the schematic |
-| settling after vref arrives 3 ms after the supply, every output judged against vcm | at most 200 | 87.117 | us | ss | 39.448 | 87.117 | met on the schematic |
-| settling after ibias arrives 3 ms after the supply and vref, every output judged against vcm | at most 200 | 90.684 | us | ss | 68.979 | 90.684 | met on the schematic |
+| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 97.479 | kHz | tt temp=105 sample 2 | 97.479 | 102.26 | met on the schematic |
+| THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -60.334 | dBc | ff sample 5 | -67.165 | -60.334 | met on the schematic |
+| release of Va and every Z node from either rail (all high, all low, each Z pair split both ways, with Va at either rail), supply already up | at most 200 | 96.546 | us | ss | 43.767 | 96.546 | met on the schematic |
+| settling after vref arrives 3 ms after the supply, every output judged against vcm | at most 200 | 91.585 | us | ss | 61.095 | 91.585 | met on the schematic |
+| settling after ibias arrives 3 ms after the supply and vref, every output judged against vcm | at most 200 | 88.957 | us | ss | 66.39 | 88.957 | met on the schematic |
 | recovery of the 10 kHz tone from 1.2 Vpp differential, released at a peak, against the same tone with no burst | at most 200 | 7.2 | us | ss | 4.2 | 7.2 | met on the schematic |
 | supply current from a settled transient, at every corner | at most 1 | 0.84877 | mA | ss_hot | 0.80303 | 0.84877 | met on the schematic |
 | largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter, from a settled transient | at most 3.3 | 2.9627 | V | ff | 2.7998 | 2.9627 | met on the schematic |
 | largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter with vref held at 0 V and the supply, vcm and ibias up, 3 ms after the supply ramp | at most 3.3 | 3.1651 | V | ff | 2.5938 | 3.1651 | met on the schematic |
-| current from vdd, vref and vcm together with pd high and the 10 uA ibias applied, the ibias current itself left out | at most 1 | 0.15712 | uA | ff | 0.025517 | 0.15712 | met on the schematic |
-| largest of outp, outn, bpp and bpn above vss with pd high | at most 100 | 2.3014 | mV | ss_hot | 0.00077949 | 2.3014 | met on the schematic |
-| largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter with pd high, from its operating point | at most 3.3 | 3.203 | V | ff | 2.5692 | 3.203 | met on the schematic |
+| current from vdd, vref and vcm together with pd high and the 10 uA ibias applied, the ibias current itself left out | at most 1 | 0.15809 | uA | ff | 0.025666 | 0.15809 | met on the schematic |
+| largest of outp, outn, bpp and bpn above vss with pd high | at most 100 | 2.3014 | mV | ss_hot | 0.0007652 | 2.3014 | met on the schematic |
+| largest \|Vgs\| or \|Vgd\| of any MOS in the whole filter with pd high, from its operating point | at most 3.3 | 3.2031 | V | ff | 2.5691 | 3.2031 | met on the schematic |
 | as oxide_pd, on the slow process at 3.6 V and 105 C | at most 3.3 | 3.2028 | V | ss_hot temp=105 vdd=3.6 | 3.2028 | 3.2028 | met on the schematic |
-| from pd falling to Va within 2 mV of its final value and every output within 25 mV of vcm, and a start with the internal pd node preset high and Vb at vss, timed from 0 | at most 200 | 98.832 | us | ss | 49.449 | 98.832 | met on the schematic |
-| phase margin of the k loop, broken at its Va sense with the Va servo closed | at least 45 | 68.767 | deg | ss | 68.767 | 74.164 | met on the schematic |
+| from pd falling to Va within 2 mV of its final value and every output within 25 mV of vcm, and a start with the internal pd node preset high and Vb at vss, timed from 0 | at most 200 | 97.784 | us | ss | 49.38 | 97.784 | met on the schematic |
+| phase margin of the k loop, broken at its Va sense with the Va servo closed | at least 45 | 65.809 | deg | ss | 65.809 | 71.879 | met on the schematic |
 | the quads' ratio of summed to differential conductance, on unit devices at the servo's Va and Vb | at most 4.5 | 3.3169 |  | ff | 2.1547 | 3.3169 | met on the schematic |
 | least saturation margin of any quad device at full swing, at the corners the triode_margin row leaves out | at least 150 | 164.18 | mV | ss_hot | 164.18 | 235.32 | met on the schematic |
 | integrated differential output noise as the noise row, on the extracted core1 | at most 100 | 87.737 | uV | tt | 70.17 | 87.737 | met on the schematic |
 | sign changes of the OTA output against Va, with the loop broken and Va swept from vss to vdd | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | sign changes of Va against the k loop's Va sense, with the Va servo closed and the sense swept from vss to vdd | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.434 | deg | ss | 77.434 | 83.113 | met on the schematic |
+| phase margin of DCVC1's X common-mode return, broken at the gates on s, core1 extracted | at least 45 | 64.66 | deg | ff | 64.66 | 69.79 | met on the schematic |
+| phase margin of DCVC2's X common-mode return, broken at the gates on s | at least 45 | 60.3 | deg | ff | 60.3 | 65.42 | met on the schematic |
+| phase margin of the 1.3 V tap buffer, broken at its feedback gate, with the replica and servo around it | at least 45 | 66.68 | deg | ff | 66.68 | 73.42 | met on the schematic |
+| phase margin of the 1.1 V tap buffer, broken at its feedback gate, with the replica and servo around it | at least 45 | 73.95 | deg | ff | 73.95 | 78.35 | met on the schematic |
+| phase margin of the 1.6 vref regulator, broken at its feedback gate | at least 45 | 77.28 | deg | ss_hot | 77.28 | 77.28 | met on the schematic |
+| overshoot of the regulator's tap after a 1 mV step in series at its feedback gate, the k loop closed | at most 23 | 5.98 | % | ss | 0.37 | 5.98 | met on the schematic |
+| phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.43 | deg | ss | 77.43 | 83.11 | met on the schematic |
 <!-- end of results -->
 
-Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.15 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 68.8 to 74.2 degrees of phase margin at 15.5 to 20.9 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.7 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The power-down control added devices, so the mismatch samples are drawn anew: the thd_mismatch row gives -60.35 dBc at worst (ff sample 5), against -55.43 dBc in the samples of the run before, where the quads' beta mismatch set the second harmonic ("Design failures", section "Second harmonic under mismatch at ff"), and the offset sigma is 4.68 mV. The triode margin is 207.2 mV at ss and 164 to 235 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.80 to 2.96 V, the most at ff on a DCVC1 rescue follower, and at the other corners on the Vb pull-down, gate on pdn at vss and drain on Vb) and with vref absent (2.59 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.803 to 0.849 mA over the corners, and the analog supply switch drops 7.0 to 15.8 mV of it. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match).
+Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.15 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 65.8 to 71.9 degrees of phase margin at 15.5 to 20.9 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.7 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The thd_mismatch row gives -60.33 dBc at worst (ff sample 5), and the offset sigma is 4.63 mV. The triode margin is 207.2 mV at ss and 164 to 235 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.80 to 2.96 V, the most at ff on a DCVC1 rescue follower, and at the other corners on the Vb pull-down, gate on pdn at vss and drain on Vb) and with vref absent (2.59 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.803 to 0.849 mA over the corners, and the analog supply switch drops 7.0 to 15.8 mV of it. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match).
 
-In the same run, in power-down (pd at vdd, ibias applied), the filter draws 0.099 uA at tt, 0.026 uA at ss, 0.050 uA at ss_hot and 0.157 uA at ff from vdd, vref and vcm together (row idd_pd, at most 1 uA), and 0.127 uA at 3.6 V and 105 C on the slow process. The ibias pin keeps taking its 10 uA, through the park resistor, at 0.40 to 0.59 V, and the pd pin takes at most 70 nA. The outputs sit at most 2.3 mV above vss (ss_hot). The largest gate oxide voltage in power-down is 2.86 V at tt, 2.57 V at ss, 2.62 V at ss_hot, 3.20 V at ff and 3.20 V at 3.6 V and 105 C, each on the analog supply switch, gate at vdd and drain on the 0.4 V park level. When pd falls the filter settles within 82.2 us at tt, 98.8 us at ss, 56.1 us at ss_hot and 63.8 us at ff (row wake), the worse of a wake from the settled power-down state and a start with the internal pd node preset high and Vb at vss. The planted faults, three in the circuits (one of them the vref string left closed in power-down, which idd_pd catches) and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows, among them the stretch noise row, supply and reference rejection, the start-up decks' run time, vref absent at 3.6 V and 105 C, and core2's layout. `doc/failures.md` records each design failure with its cause and fix.
+The loops bench of that run powers the whole filter up from 0 V, breaks each feedback loop that no block bench covers at the gates its driver feeds, with core1 extracted, and reads the return ratio by voltage and current injection. DCVC1's X common-mode return has 64.7 to 69.8 degrees of phase margin at 0.60 to 0.93 MHz, DCVC2's 60.3 to 65.4 degrees, the 1.3 V tap buffer 66.7 to 73.4 degrees and the 1.1 V tap buffer 74.0 to 78.4 degrees, the least at ff each time. Where the k loop rests (ss_hot) the Vb regulator has 77.3 degrees, and elsewhere, where the k loop's integrator closes through the same gate, its tap overshoots 1.6 % (tt), 6.0 % (ss) and 4.9 % (ff) after a 1 mV step in series at its feedback gate, against the 23 % that 45 degrees gives a two-pole loop.
+
+In the same run, in power-down (pd at vdd, ibias applied), the filter draws 0.102 uA at tt, 0.026 uA at ss, 0.050 uA at ss_hot and 0.158 uA at ff from vdd, vref and vcm together (row idd_pd, at most 1 uA), and 0.127 uA at 3.6 V and 105 C on the slow process. The ibias pin keeps taking its 10 uA, through the park resistor, at 0.40 to 0.59 V, and the pd pin takes at most 70 nA. The outputs sit at most 2.3 mV above vss (ss_hot). The largest gate oxide voltage in power-down is 2.86 V at tt, 2.57 V at ss, 2.62 V at ss_hot, 3.20 V at ff and 3.20 V at 3.6 V and 105 C, each on the analog supply switch, gate at vdd and drain on the 0.4 V park level. When pd falls the filter settles within 80.0 us at tt, 97.8 us at ss, 55.2 us at ss_hot and 61.1 us at ff (row wake), the worse of a wake from the settled power-down state and a start with the internal pd node preset high and Vb at vss. The planted faults, three in the circuits (one of them the vref string left closed in power-down, which idd_pd catches) and one in core1's layout script, are each caught. `signoff/pending` lists what is still open outside signoff's rows, among them the stretch noise row, supply and reference rejection, the start-up decks' run time, vref absent at 3.6 V and 105 C, and core2's layout. `doc/failures.md` records each design failure with its cause and fix.
 
 The extracted core re-derives CpZ. In the CI run of 3c361b0, Magic's extraction of core1 adds 0.21 pF of wiring at Z1+ and 0.23 pF at Z1-, so CpZ is about 12.45 pF against 12.25 pF in the DCVC alone (`signoff sim` of dcvc1 at tt on 9ce3b78), and eight 107 um cap_cmim units (137.5 pF) leave each Z node at 150.0 pF. C-hat is therefore unchanged. The wire estimates of the schematic core1, used by the thd and margin benches, now carry the extracted wiring.
 

@@ -208,3 +208,6 @@ With the switch gate pulled up by a PMOS copy of the limiter current and pulled 
 
 ## Wake bench stopped in a steady power-down
 The first wake deck set pd to fall at 5 us, before the fixture's 10 us ramp time, so the pd source's PWL went back in time and every run stopped at 5.05 us with a time step too small at node ibias, whatever the options. pd now falls at 20 us.
+
+## Two loops short of phase margin inside the filter
+The loops bench, which breaks each loop at a gate inside the whole filter with core1 extracted, gave DCVC1's X common-mode return 39.8 degrees at tt and 39.4 at ff, the 1.3 V tap buffer 40.0 degrees at ff, and a Vb regulator step that overshot 27.1 % at ss and 24.5 % at ff (`signoff sim signoff/redtow.toml loops --samples 0` on dcde901). core1 scales DCVC1's sense copies and return drivers by xs = 2.4, while XCS, the return's dominant pole, stayed 28 um square, so the crossover rose to 1.4 to 1.7 MHz, where the level shifts and the X nodes add their phase. Wired on the schematic with wire estimates the loop had 45 to 47 degrees, and the drawn wiring took the rest. The tap buffer's 2 pF Miller capacitor put its crossover at 1.5 MHz at ff, near its second pole, and the regulator's 4 pF rang with its pass device saturated. XCS now scales its area with xs (43.4 um square in core1), and both Miller capacitors have twice their area. The sign-off run of e923539 gives DCVC1's return 64.7 to 69.8 degrees, the tap buffers 66.7 to 78.4 degrees and a regulator step of at most 6.0 %.

@@ -62,14 +62,14 @@ signoff/core1.toml carries one planted fault, tests/faults/core1_part_fingers.pa
 | --- | --- | --- | --- |
 | quad | no violation | 16 devices, 7 ports | 660 um2 |
 | quad4 | no violation | 24 devices, 7 ports | 966 um2 |
-| core1 | no violation | 171 devices, 16 ports | 337.4 um by 811.1 um, 273,770 um2 |
+| core1 | no violation | 171 devices, 16 ports | 337.4 um by 814.7 um, 274,980 um2 |
 
-Magic extracts 10.8 pF of wiring capacitance in core1 (`signoff run signoff/core1.toml` on commit ce2d714, as every figure of this section). The main nets carry the following, counted to every other net.
+Magic extracts 11.0 pF of wiring capacitance in core1. The figures of this section come from `signoff run signoff/core1.toml` and `signoff extract signoff/redtow.toml core1` on commit e923539. The main nets carry the following, counted to every other net.
 
 | net | wiring | of which to vss |
 | --- | --- | --- |
-| x1 | 365 fF | 32 fF |
-| x2 | 379 fF | 31 fF |
+| x1 | 394 fF | 39 fF |
+| x2 | 409 fF | 38 fF |
 | zp | 211 fF | 64 fF |
 | zn | 232 fF | 69 fF |
 | bpp | 171 fF | 43 fF |
@@ -81,8 +81,8 @@ The row in `signoff/core1.toml` runs `benches/core1.sp` on the extracted core: D
 
 | corner | overshoot |
 | --- | --- |
-| tt | 2.56 % |
-| ss | 1.60 % |
-| ss_hot | 1.44 % |
-| ff | 5.13 % |
+| tt | 2.41 % |
+| ss | 1.21 % |
+| ss_hot | 1.40 % |
+| ff | 4.62 % |
 
