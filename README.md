@@ -172,13 +172,13 @@ make swing
 make swing CORNERS="tt ff" NOISE=build/signoff/redtow/spec/values.csv
 ```
 
-At each corner the trim code is chosen as in the thd bench, and the thd bench is then run with the differential input raised from 400 mVpp in 50 mVpp steps until THD is above -55 dBc. The step that crosses the limit is halved down to 10 mVpp. The dynamic range is 20 log10 of the swing in rms over the integrated output noise, which the noise bench gives at the same corner through `signoff sim` unless NOISE names a values.csv that holds the noise row of each corner. The edge is called a jump where THD grows faster than 6 dB per dB of amplitude over the crossing step, and the internal nodes are probed at the swing and 100 mVpp above it. Two corners run at a time in build/swing, and doc/swing.md receives the results. The target fails if any corner failed. The four corners took 9.6 minutes on cc4928f, with the k loop in, and gave:
+At each corner the trim code is chosen as in the thd bench, and the thd bench is then run with the differential input raised from 400 mVpp in 50 mVpp steps until THD is above -55 dBc. The step that crosses the limit is halved down to 10 mVpp. The dynamic range is 20 log10 of the swing in rms over the integrated output noise, which the noise bench gives at the same corner through `signoff sim` unless NOISE names a values.csv that holds the noise row of each corner. The edge is called a jump where THD grows faster than 6 dB per dB of amplitude over the crossing step, and the internal nodes are probed at the swing and 100 mVpp above it. Two corners run at a time in build/swing, and doc/swing.md receives the results. The target fails if any corner failed. The four corners took 17.9 minutes on 2c214c7, with other runs beside it, and gave:
 
 | Corner | Swing (mVpp) | Edge | Noise (uV) | Dynamic range (dB) |
 |---|---|---|---|---|
-| tt | 830 | smooth | 87.8 | 70.5 |
+| tt | 830 | smooth | 87.7 | 70.5 |
 | ss | 790 | smooth | 70.2 | 72.0 |
-| ss_hot | 800 | smooth | 80.7 | 70.9 |
+| ss_hot | 800 | smooth | 80.6 | 70.9 |
 | ff | 760 | smooth | 84.2 | 70.1 |
 
 At every corner THD grows by 1.8 to 2.2 dB per dB of amplitude up to the limit, close to the 2 dB per dB of a third-order term, so nothing clips first. The least swing, 760 mVpp at ff, is still nearly twice the 400 mVpp of the pin table. Before the k loop (0f5f4b3) the swing was 830 to 1060 mVpp, because the quads' third-order term grows as k falls, and at ss THD jumped from -55.05 dBc at 900 mVpp to -27.0 dBc at 950 mVpp where DCVC2's output buffers clipped (the gates of their PMOS sinks XMPOP and XMNOP, nodes lpo and lno, reached vss). With the k loop that node stays at least 0.16 V above vss at the swing.
@@ -189,14 +189,14 @@ Measure how much of vdd, vcm and vref reaches the differential output over ten m
 make rejection
 ```
 
-benches/rejection.sp applies 1 V of AC to vdd, then vcm, then vref, with the other two quiet, and prints 20 log10(1/|v(outp) - v(outn)|) at 1, 10 and 100 kHz as psrr_1k_db to vrefrr_100k_db, and the least of the nine as rejection_db. The trim pins that are high carry the supply's AC too, as pins tied to vdd would. The target runs it with `signoff sim` in build/rej and prints one row a sample with the worst figure. The design target is 60 dB, and no row gates it yet. `make rejection` on 0badb29, with the k loop in, gave these worst figures, and every sample misses 60 dB:
+benches/rejection.sp applies 1 V of AC to vdd, then vcm, then vref, with the other two quiet, and prints 20 log10(1/|v(outp) - v(outn)|) at 1, 10 and 100 kHz as psrr_1k_db to vrefrr_100k_db, and the least of the nine as rejection_db. The trim pins that are high carry the supply's AC too, as pins tied to vdd would. The target runs it with `signoff sim` in build/rej and prints one row a sample with the worst figure. The design target is 60 dB, and no row gates it yet. `make rejection` on 2c214c7 gave these worst figures, and every sample misses 60 dB:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| worst (dB) | 41.2 | 36.3 | 29.3 | 30.8 | 29.7 | 37.5 | 32.9 | 35.0 | 29.3 | 31.0 |
-| source and frequency | vref, 100 kHz | vcm, 100 kHz | vref, 100 kHz | vcm, 10 kHz | vref, 100 kHz | vref, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz | vcm, 100 kHz |
+| worst (dB) | 30.5 | 30.0 | 42.7 | 29.4 | 37.8 | 31.6 | 35.1 | 30.8 | 29.1 | 36.5 |
+| source and frequency | vref, 100 kHz | vcm, 100 kHz | vcm, 1 kHz | vcm, 100 kHz | vcm, 100 kHz | vref, 100 kHz | vcm, 100 kHz | vref, 100 kHz | vcm, 100 kHz | vcm, 100 kHz |
 
-The worst of all is 29.3 dB, vcm at 100 kHz in sample 9. Over the ten samples vdd is rejected by 46.5 to 94.3 dB, vcm by 29.3 to 55.9 dB and vref by 29.3 to 81.6 dB. Before the k loop the same bench gave 25.0 dB at worst (34ca4fc). On the matched netlists the figures are not at the numerical floor either, because core1's wire estimates from the extracted layout differ by 20 fF between its halves. Without mismatch the deck gave 55.9 dB at worst (vcm at 100 kHz) with core1 extracted and 74.8 dB with core1 on its schematic too (`signoff sim` with and without --schematic on 34ca4fc).
+The worst of all is 29.1 dB, vcm at 100 kHz in sample 9. Over the ten samples vdd is rejected by 41.7 to 103.1 dB, vcm by 29.1 to 60.7 dB and vref by 30.5 to 76.0 dB. On 0badb29, before the tap buffers' and the Vb regulator's Miller capacitors were doubled, vdd was rejected by 46.5 dB at worst. The larger capacitors lower those loops' gain at 100 kHz, where the worst vdd figure now lies, but no run has shown that this is the cause. Before the k loop the same bench gave 25.0 dB at worst (34ca4fc). On the matched netlists the figures are not at the numerical floor either, because core1's wire estimates from the extracted layout differ by 20 fF between its halves. Without mismatch the deck gave 55.9 dB at worst (vcm at 100 kHz) with core1 extracted and 74.8 dB with core1 on its schematic too (`signoff sim` with and without --schematic on 34ca4fc).
 
 Write the datasheet, doc/datasheet.md, from the last sign-off run in build/signoff/redtow and the committed plots:
 
