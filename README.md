@@ -154,7 +154,7 @@ Map f0 over every trim code on the Verilog-A DCVC model:
 make trim-map
 ```
 
-This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It took 9.5 minutes in the fresh CI clone of 3c361b0 and 14.6 minutes on 95f3a19 with other runs beside it. It keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
+This measures the servo OTA's input offset over 30 mismatch samples first, then sweeps the 16 codes at every corner at -40, 27 and 105 C, with the OTA offset at zero and at 3 sigma either way. It took 9.5 minutes in the fresh CI clone of 3c361b0, and 14.6 minutes on 95f3a19 and 11.3 minutes on d5d3d0d with other runs beside it. It keeps its run folders in build/trim_map, and writes doc/trim_map.csv and doc/trim_map.png. The printout lists the codes outside 95 to 105 kHz, every failed run, and the code that a production trim at 27 C would choose at each corner, held at -40 C and 105 C. The target fails if any simulation failed.
 
 Split the integrated output noise by block, at ff unless CORNER is given:
 
