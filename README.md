@@ -172,7 +172,7 @@ make swing
 make swing CORNERS="tt ff" NOISE=build/signoff/redtow/spec/values.csv
 ```
 
-At each corner the trim code is chosen as in the thd bench, and the thd bench is then run with the differential input raised from 400 mVpp in 50 mVpp steps until THD is above -55 dBc. The step that crosses the limit is halved down to 10 mVpp. The dynamic range is 20 log10 of the swing in rms over the integrated output noise, which the noise bench gives at the same corner through `signoff sim` unless NOISE names a values.csv that holds the noise row of each corner. The edge is called a jump where THD grows faster than 6 dB per dB of amplitude over the crossing step, and the internal nodes are probed at the swing and 100 mVpp above it. Two corners run at a time in build/swing, and doc/swing.md receives the results. The target fails if any corner failed. The four corners took 17.9 minutes on 2c214c7, with other runs beside it, and gave:
+At each corner the trim code is chosen as in the thd bench, and the thd bench is then run with the differential input raised from 400 mVpp in 50 mVpp steps until THD is above -55 dBc. The step that crosses the limit is halved down to 10 mVpp. The dynamic range is 20 log10 of the swing in rms over the integrated output noise, which the noise bench gives at the same corner through `signoff sim` unless NOISE names a values.csv that holds the noise row of each corner. The edge is called a jump where THD grows faster than 6 dB per dB of amplitude over the crossing step, and the internal nodes are probed at the swing and 100 mVpp above it. Two corners run at a time in build/swing, and doc/swing.md receives the results. The target fails if any corner failed. The four corners took 15.7 minutes on 74057d6 and gave:
 
 | Corner | Swing (mVpp) | Edge | Noise (uV) | Dynamic range (dB) |
 |---|---|---|---|---|
