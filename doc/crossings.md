@@ -28,3 +28,20 @@ Figures of the run on commit 72507b2, 3 min 12 s on two cores. The ac bench ran 
 | Z common-mode loop margin | 83.9 deg | 79.5 deg | 76.5 deg | at least 45 deg |
 
 Every block works at every crossing and every row that these benches feed is met, so no crossing is kept as a row of its own. The start-up, THD and noise benches were not run at the crossings.
+
+The loops bench, added after that run, was run at the same crossings on commit 5cd475e, on the extracted core1 with schematic DCVC2, quads and servo, three corners at a time:
+
+```
+signoff sim benches/crossings.toml loops --corner ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3
+```
+
+| figure | ff_hot_low | ss_bcs | ff_wcs | limit |
+|---|---|---|---|---|
+| trim code chosen at 27 C | 2 | 2 | 12 | |
+| DCVC1 X common-mode return margin | 58.6 deg | 65.3 deg | 69.5 deg | at least 45 deg |
+| DCVC2 X common-mode return margin | 55.4 deg | 61.6 deg | 64.5 deg | at least 45 deg |
+| 1.3 V tap buffer margin | 70.7 deg | 68.3 deg | 72.2 deg | at least 45 deg |
+| 1.1 V tap buffer margin | 75.2 deg | 74.6 deg | 77.7 deg | at least 45 deg |
+| Vb regulator step overshoot | 0.04 % | 2.13 % | 11.9 % | at most 23 % |
+
+The same bench at ff, 3.6 V and 105 C on e923539 (`--corner ff --at temp=105`) gave DCVC1's return 58.4 degrees and DCVC2's 55.3 degrees. Every loop keeps its margin at the crossings, so none is kept as a row of its own.
