@@ -225,7 +225,7 @@ test loops-6.5 {a file that is no raw file} -body {
 
 test loops-6.6 {an empty file} -body {
     loops::endstate [scratchFile empty.raw {}]
-} -returnCodes error -match glob -result {*is empty}
+} -returnCodes error -match glob -result {*is not an ASCII raw file}
 
 test loops-6.7 {node voltages become .nodeset lines} -body {
     set path [file join $scratch end.inc]

@@ -71,50 +71,8 @@ proc loops::cut {text cell node {step ""}} {
 
 # Read the last point of every node voltage in an ASCII raw file
 proc loops::endstate {path} {
-    set text [wrdata::filled $path "transient end state"]
-    set lines [split $text \n]
-    set count ""
-    set points ""
-    set names {}
-    set values {}
-    set section head
-    foreach line $lines {
-        switch -- $section {
-            head {
-                regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
-                regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
-                if {[string trim $line] eq "Variables:"} {
-                    set section names
-                }
-            }
-            names {
-                if {[string trim $line] eq "Values:"} {
-                    set section values
-                    continue
-                }
-                if {[llength $line] != 3} {
-                    error "$path has a garbled variable line '$line'"
-                }
-                lappend names [lindex $line 1] [lindex $line 2]
-            }
-            values {
-                lappend values {*}$line
-            }
-        }
-    }
-    if {$count eq "" || $points eq "" || $section ne "values"} {
-        error "$path is not an ASCII raw file"
-    }
-    if {$points < 1} {
-        error "$path holds no point"
-    }
-    if {[llength $names] != 2 * $count || [llength $values] != $points * ($count + 1)} {
-        error "$path lists [expr {[llength $names] / 2}] names and [llength $values] values\
-            for $count variables at $points points"
-    }
-    set last [lrange $values end-[expr {$count - 1}] end]
     set state [dict create]
-    foreach {name type} $names value $last {
+    foreach {name type value} [simlib::lastPoint $path "transient end state"] {
         if {![wrdata::finite $value]} {
             error "$path has a garbled value '$value' for $name"
         }

@@ -238,27 +238,25 @@ proc simlib::values {text} {
     return $found
 }
 
-# Turn an ASCII raw file of one operating point into .nodeset lines for the nodes that match a pattern
-# and none of the skip patterns
-# Device-internal nodes (names with #) and branch currents are left out, because a nodeset can't reach them.
-proc simlib::hints {path patterns {skip {}}} {
+# Read the last point of an ASCII raw file as a list of name, type and value
+# what names the file in errors; with one set, a file of more than one point fails.
+proc simlib::lastPoint {path what {one 0}} {
     if {![file readable $path]} {
-        error "operating point $path is missing"
+        error "$what $path is missing"
     }
     set fh [open $path]
     set lines [split [read $fh] \n]
     close $fh
     set count ""
+    set points ""
     set names {}
     set values {}
     set section head
     foreach line $lines {
         switch -- $section {
             head {
-                if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} {
-                    continue
-                }
-                if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points] && $points != 1} {
+                regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
+                if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points] && $one && $points != 1} {
                     error "$path holds $points points, not one operating point"
                 }
                 if {[string trim $line] eq "Variables:"} {
@@ -280,18 +278,32 @@ proc simlib::hints {path patterns {skip {}}} {
             }
         }
     }
-    if {$count eq "" || $section ne "values"} {
+    if {$count eq "" || $points eq "" || $section ne "values"} {
         error "$path is not an ASCII raw file"
     }
-    set values [lrange $values 1 end]
-    if {[llength $names] != 2 * $count || [llength $values] != $count} {
-        error "$path lists [expr {[llength $names] / 2}] names and [llength $values] values for $count variables"
+    if {$points < 1} {
+        error "$path holds no point"
     }
-    set found {}
-    foreach {name type} $names value $values {
+    if {[llength $names] != 2 * $count || [llength $values] != $points * ($count + 1)} {
+        error "$path lists [expr {[llength $names] / 2}] names and [llength $values] values\
+            for $count variables at $points points"
+    }
+    set result {}
+    foreach {name type} $names value [lrange $values end-[expr {$count - 1}] end] {
         if {![string is double -strict $value]} {
             error "$path has a garbled value '$value' for $name"
         }
+        lappend result $name $type $value
+    }
+    return $result
+}
+
+# Turn an ASCII raw file of one operating point into .nodeset lines for the nodes that match a pattern
+# and none of the skip patterns
+# Device-internal nodes (names with #) and branch currents are left out, because a nodeset can't reach them.
+proc simlib::hints {path patterns {skip {}}} {
+    set found {}
+    foreach {name type value} [lastPoint $path "operating point" 1] {
         if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node] || [string match *#* $node]} {
             continue
         }
