@@ -4,7 +4,7 @@ CORNER ?= tt
 TRIM ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout lvs pex model trim-map swing rejection oxide-startup noise-split datasheet plots clean
+.PHONY: sim test unit signoff hints layout lvs pex model trim-map swing rejection oxide-startup noise-split datasheet plots clean
 
 # whole filter on schematic transistors: AC, .noise and the 10 kHz transient, each figure beside its limit
 sim:
@@ -24,6 +24,12 @@ signoff:
 		echo "signoff run $$config"; \
 		/usr/bin/time -f "cpu: $$config took %U s user and %S s system" signoff run $$config || exit 1; \
 	done
+
+# hints for the first seed of every trim search, from the seed at tt on the extracted core1 and on the schematic
+hints:
+	signoff sim signoff/redtow.toml ac --corner tt --samples 0 --out build/hints/extracted
+	tclsh tools/bench.tcl ac --corner tt --dir build/hints/schematic
+	tclsh tools/hints.tcl benches/hints.inc benches/nodeset.inc build/hints/extracted/spec/ac/tt/seed.txt build/hints/schematic/seed.txt
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CONFIG = build/config/layout.toml

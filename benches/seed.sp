@@ -2,6 +2,8 @@
 .include cells.inc
 .include fixture.inc
 .include nodeset.inc
+* every other node at tt, because a cold start took dynamic gmin stepping and 2,757 iterations
+.include hints.inc
 
 * KLU and a shunt at every node, as in the trim search
 .options klu rshunt=1e12

@@ -35,8 +35,8 @@ RVS vsforce vasense 1e12
 RSENSE va vasense 1m
 
 .control
-op
-let vsup = v(vdd)
+* Read the supply from its source, because a cold operating point first took 1,677 iterations at tt
+let vsup = @vdd[dc]
 set vsupply = "$&vsup"
 
 * Sweep va up from vss and count the sign changes of vo - va

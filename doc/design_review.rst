@@ -101,7 +101,7 @@ Status of the second review
      - What was run
    * - S1
      - fixed
-     - The servo OTA input pair is 4 x 130u/8u a side, and its offset sigma is 0.139 mV over 100 samples at tt (0.140 to 0.147 mV at the other corners, 30 samples each). The row f0_cold_hot runs the 30 mismatch samples of f0_mismatch at -40 C and 105 C, each with the code its own 27 C search chose. In the run of commit c3195d8, 58 of 60 runs lie within 97.98 to 101.6 kHz. Sample 7 gives no value at either temperature, because its trim search meets an unregulated operating point, and stands in signoff/pending.
+     - The servo OTA input pair is 4 x 130u/8u a side, and its offset sigma is 0.139 mV over 100 samples at tt (0.140 to 0.147 mV at the other corners, 30 samples each). The row f0_cold_hot runs the 30 mismatch samples of f0_mismatch at -40 C and 105 C, each with the code its own 27 C search chose. In the run of commit c3195d8, 58 of 60 runs lie within 97.98 to 101.6 kHz. Sample 7 gives no value at either temperature, because its trim search meets an unregulated operating point, and stands in signoff/pending. The row is now split into f0_cold and f0_hot, which each sample's 27 C ac run measures after its own search, with the code held.
    * - S2
      - open, listed
      - The DCVC's return splits the common-mode current through one matched rppd pair, the same devices on both half-cycles. The row thd_mismatch runs 10 fixed-seed samples at tt and ff, and in the run of commit c3195d8 its worst sample (-34.4 dBc at ff) lies within 1.3 dB of the matched figure, so mismatch in the return is not what sets THD. THD misses with and without mismatch. A quad driven from one side (Q1 at V2 against vcm) gives -41 dBc at tt and -32 dBc at ss on its own, since the body effect of the substrate-tied devices leaves a square term that only a balanced drive cancels. The quad share of -68 dBc in the THD budget does not hold for this drive.

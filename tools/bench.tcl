@@ -93,9 +93,11 @@ proc bench::deck {options body overrides code {tail {}}} {
                 continue
             }
             set path [file join $root benches $path]
-            # the seed's operating point replaces the few hints once this run has one
-            if {[file tail $path] eq "nodeset.inc" && $opseed ne ""} {
+            # the seed's operating point replaces the hints once this run has one
+            if {$opseed ne "" && [file tail $path] eq "nodeset.inc"} {
                 set path $opseed
+            } elseif {$opseed ne "" && [file tail $path] eq "hints.inc"} {
+                continue
             }
             set line ".include \"$path\""
         }
@@ -173,13 +175,60 @@ proc bench::choose {options} {
     return [dict get $found code]
 }
 
+# Temperature and supply of a run, as its header sets them
+proc bench::conditions {options} {
+    set fh [open [dict get $options header]]
+    set text [read $fh]
+    close $fh
+    set temp ""
+    set vdd ""
+    foreach line [split $text \n] {
+        regexp -nocase {^\s*\.temp\s+([-+0-9.eE]+)\s*$} $line -> temp
+        regexp -nocase {^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$} $line -> vdd
+    }
+    if {![string is double -strict $temp] || ![string is double -strict $vdd]} {
+        error "header [dict get $options header] sets no .temp or no vdd"
+    }
+    return [list $temp $vdd]
+}
+
+# True where a run sits at the trim search's own 27 C and 3.3 V
+proc bench::atSearch {options} {
+    lassign [conditions $options] temp vdd
+    expr {$temp == 27 && $vdd == 3.3}
+}
+
+# f0 at -40 C and 105 C with the code held, from the values of an ac run that ended with temps.inc
+# Va must move by at least 1 mV at each end, because a temperature option that never
+# reached the devices would leave it within microvolts and pass the rows trivially.
+proc bench::temps {values} {
+    set va [need $values va_27 ac]
+    foreach end {cold hot} {
+        set shift [expr {([need $values va_$end ac] - $va) * 1e3}]
+        puts "temps: Va moves [format %+.2f $shift] mV at the $end end"
+        if {abs($shift) < 1.0} {
+            error "Va moved [format %.3f $shift] mV at the $end end, so the temperature did not take"
+        }
+    }
+    dict create f0_cold_khz [format %.4f [expr {[need $values f0_cold ac] / 1e3}]] \
+        f0_hot_khz [format %.4f [expr {[need $values f0_hot ac] / 1e3}]]
+}
+
 # Measure one bench at the corner with the code held, print its figures and return them
 proc bench::measure {options name code} {
-    # offset powers up from zero in a transient, which a seed at full supply would not help
-    if {$name ne "offset"} {
+    variable root
+    variable opseed
+    # offset powers up from zero in a transient, which a seed at full supply would not help.
+    # At the search's own conditions the search's seed serves ac as it served the probes.
+    set search [expr {$name eq "ac" && [atSearch $options]}]
+    if {$name ne "offset" && !($search && $opseed ne "")} {
         seed $options $code {} seed_$name
     }
-    set values [simulate $options $name {} $code $name]
+    set tail {}
+    if {$search} {
+        lappend tail ".include \"[file join $root benches temps.inc]\""
+    }
+    set values [simulate $options $name {} $code $name $tail]
     set dir [dict get $options dir]
     set figures [dict create]
     switch -- $name {
@@ -189,6 +238,9 @@ proc bench::measure {options name code} {
             dict set figures h_f0_db [format %.4f [expr {[need $values hf0 ac] - $dc}]]
             dict set figures atten_1meg_db [format %.3f [expr {$dc - [need $values h1meg ac]}]]
             dict set figures dc_gain_db [format %.4f $dc]
+            if {$search} {
+                set figures [dict merge $figures [temps $values]]
+            }
         }
         noise {
             set rms [noise::integrate [file join $dir noise.dat] 100 500e3]

@@ -33,7 +33,7 @@ if {$first < 0 || $last < $first} {
     puts stderr "results: README.md has no results markers"
     exit 1
 }
-set source "The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late, ibias_late, overload, oxide, pd and wake decks and the loops bench run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration."
+set source "The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end, f0_cold and f0_hot) and the offset, idd, start-up, vref_late, ibias_late, overload, oxide, pd and wake decks and the loops bench run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration."
 set block "$start\nFigures from `signoff run signoff/redtow.toml` on [lindex $argv 0]. $source\n\n$rows\n"
 set text [string replace $text $first [expr {$last - 1}] $block]
 set fh [open $readme w]

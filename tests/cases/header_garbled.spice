@@ -1,0 +1,3 @@
+* tt
+.temp warm
+.param vdd=3.3

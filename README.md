@@ -31,7 +31,7 @@ The signal path is fully differential. Each quad takes a balanced pair and feeds
 
 Tie pd to vss, or leave it open, for operation, and drive it to vdd to switch the filter off. In power-down keep ibias applied: the pin then takes its 10 uA through the park resistor that holds the switched-off blocks' supply at 0.4 V. The filter wakes within the start-up row's 200 us of pd falling (row wake).
 
-G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fraction of ibias and the servo's bench voltage a fixed fraction of vref: df0/f0 = dI/I - dV/V. The trim code, chosen at 27 C, takes out the ratio's error at that temperature, and whatever the ratio drifts after that moves f0 one for one. Hold ibias/vref within 2 % of its 27 C value over temperature and supply, which the f0_cold_hot row of the results leaves room for, since its samples stay at least 2.9 % inside 95 to 105 kHz with ideal bench references (CI run of 51b2594). A 10 uA made from a poly resistor and a bandgap voltage drifts far more than that over -40 to 105 C.
+G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fraction of ibias and the servo's bench voltage a fixed fraction of vref: df0/f0 = dI/I - dV/V. The trim code, chosen at 27 C, takes out the ratio's error at that temperature, and whatever the ratio drifts after that moves f0 one for one. Hold ibias/vref within 2 % of its 27 C value over temperature and supply, which the f0_cold and f0_hot rows of the results leave room for, since their samples stay at least 2.9 % inside 95 to 105 kHz with ideal bench references (CI run of 51b2594). A 10 uA made from a poly resistor and a bandgap voltage drifts far more than that over -40 to 105 C.
 
 ## Results
 
