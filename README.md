@@ -130,6 +130,14 @@ make test
 
 This runs the tcltest suite of the measurement helpers, draws the layout, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
+The first operating point of every trim search starts Newton from benches/hints.inc, the node voltages of the seed at tt and code 8 on the extracted core1, with the schematic core1's own nodes added. Regenerate it after a change that moves the operating point or renames nets:
+
+```
+make hints
+```
+
+A stale file costs time, not accuracy, because a node that no longer exists is ignored with a warning and every deck still solves its own circuit to the same tolerances. With the hints the seed took 4 s at each of the four corners (the ac bench through `signoff sim` on the tree of 857a212), against 16 to 19 s of dynamic gmin stepping in the CI run of 770369f. The ac bench then gave the same f0, |H| at f0 and stopband figures to the printed digit.
+
 Draw, check and extract the core (DCVC1 with the quads Q1 and Q3), which signoff/core1.toml signs off alone:
 
 ```
