@@ -318,3 +318,26 @@ Review of the built revision 4
      - degrades
      - XCS scaled with xs, and both Miller capacitors doubled.
      - Own rows xcm1_pm, xcm2_pm, refbuf_p_pm, refbuf_n_pm, vbreg_pm and vbreg_step.
+
+Review of revision 5
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V4
+     - The named levers do not bring CI within 200 CPU-minutes.
+     - blocks the budget
+     - One trim search a sample with both temperature ends in the same run, the first seed of each search from generated hints, and the offset from the hinted operating point. signoff/redtow.toml still takes 256 to 266 CPU-minutes against its 130.
+     - .ci/run's printout, and cpu_budget in ``signoff/pending``.
+   * - V5
+     - One run at three temperatures passes the temperature rows trivially if the temperature change does not take.
+     - degrades
+     - The ac run fails unless Va moves by at least 1 mV at each end (about 5 mV cold and 45 mV hot at tt). va_sweep keeps its full 10 mV grid, so no refined sweep is used.
+     - Rows f0_cold and f0_hot, whose samples lie within 4.5 Hz of the separate runs at each temperature in the CI run of 770369f.

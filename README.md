@@ -36,7 +36,7 @@ G, and so f0, scales as ibias/vref, because the trim DAC's current is a fixed fr
 ## Results
 
 <!-- results: written by tools/results.tcl -->
-Figures from `signoff run signoff/redtow.toml` on commit e923539 (40.4 min on 8 cores, run outside CI). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end and f0_cold_hot) and the offset, idd, start-up, vref_late, ibias_late, overload, oxide, pd and wake decks and the loops bench run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
+Figures from `signoff run signoff/redtow.toml` on commit 9902e74 (35.4 min on 8 cores, run outside CI). The ac and noise benches (rows f0, f0_tt, h_f0, stopband, noise, f0_mismatch, trim_end, f0_cold and f0_hot) and the offset, idd, start-up, vref_late, ibias_late, overload, oxide, pd and wake decks and the loops bench run on the extracted core1 with schematic DCVC2, quads and servo. The thd, margin, servo, dcvc and va_sweep benches run on schematic transistors, and model_match compares the Verilog-A model with the schematic. The wording 'on the schematic' in the table comes from signoff, which prints it for every row of this configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,8 @@ Figures from `signoff run signoff/redtow.toml` on commit e923539 (40.4 min on 8 
 | natural frequency at typical with the trim code chosen there | at least 95, at most 105 | 99.545 | kHz | tt | 99.545 | 99.545 | met on the schematic |
 | natural frequency of each mismatch sample with its own trim code | at least 95, at most 105 | 101.06 | kHz | tt sample 29 | 98.972 | 101.06 | met on the schematic |
 | 1 where the chosen trim code is 0 or 15 | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| natural frequency of each mismatch sample at -40 C and 105 C, 27 C code held | at least 95, at most 105 | 97.479 | kHz | tt temp=105 sample 2 | 97.479 | 102.26 | met on the schematic |
+| natural frequency of each mismatch sample at -40 C, 27 C code held | at least 95, at most 105 | 102.26 | kHz | tt sample 29 | 99.828 | 102.26 | met on the schematic |
+| natural frequency of each mismatch sample at 105 C, 27 C code held | at least 95, at most 105 | 97.48 | kHz | tt sample 2 | 97.48 | 99.718 | met on the schematic |
 | THD at 10 kHz and 400 mVpp differential over fixed-seed mismatch samples | at most -55 | -60.334 | dBc | ff sample 5 | -67.165 | -60.334 | met on the schematic |
 | release of Va and every Z node from either rail (all high, all low, each Z pair split both ways, with Va at either rail), supply already up | at most 200 | 96.546 | us | ss | 43.767 | 96.546 | met on the schematic |
 | settling after vref arrives 3 ms after the supply, every output judged against vcm | at most 200 | 91.585 | us | ss | 61.095 | 91.585 | met on the schematic |
@@ -87,7 +88,7 @@ Figures from `signoff run signoff/redtow.toml` on commit e923539 (40.4 min on 8 
 | phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.43 | deg | ss | 77.43 | 83.11 | met on the schematic |
 <!-- end of results -->
 
-Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The fresh-clone CI run of 5cd475e gave the same figures in both configurations. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.15 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 65.8 to 71.9 degrees of phase margin at 15.5 to 20.9 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.7 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The thd_mismatch row gives -60.33 dBc at worst (ff sample 5), and the offset sigma is 4.63 mV. The triode margin is 207.2 mV at ss and 164 to 235 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.80 to 2.96 V, the most at ff on a DCVC1 rescue follower, and at the other corners on the Vb pull-down, gate on pdn at vss and drain on Vb) and with vref absent (2.59 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.803 to 0.849 mA over the corners, and the analog supply switch drops 7.0 to 15.8 mV of it. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match).
+Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The fresh-clone CI run of 770369f gave the same figures to the printed digit in both configurations, apart from the temperature ends, which it ran as one row (f0_cold_hot) in separate runs at -40 C and 105 C. The one-run figures lie within 4.5 Hz of those, sample by sample, the operating point's tolerance. Every sample keeps 97.48 to 99.72 kHz at 105 C and 99.83 to 102.26 kHz at -40 C with its 27 C code. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.15 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 65.8 to 71.9 degrees of phase margin at 15.5 to 20.9 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.7 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The thd_mismatch row gives -60.33 dBc at worst (ff sample 5), and the offset sigma is 4.63 mV. The triode margin is 207.2 mV at ss and 164 to 235 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.80 to 2.96 V, the most at ff on a DCVC1 rescue follower, and at the other corners on the Vb pull-down, gate on pdn at vss and drain on Vb) and with vref absent (2.59 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.803 to 0.849 mA over the corners, and the analog supply switch drops 7.0 to 15.8 mV of it. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match).
 
 The loops bench of that run powers the whole filter up from 0 V, breaks each feedback loop that no block bench covers at the gates its driver feeds, with core1 extracted, and reads the return ratio by voltage and current injection. DCVC1's X common-mode return has 64.7 to 69.8 degrees of phase margin at 0.60 to 0.93 MHz, DCVC2's 60.3 to 65.4 degrees, the 1.3 V tap buffer 66.7 to 73.4 degrees and the 1.1 V tap buffer 74.0 to 78.4 degrees, the least at ff each time. Where the k loop rests (ss_hot) the Vb regulator has 77.3 degrees, and elsewhere, where the k loop's integrator closes through the same gate, its tap overshoots 1.6 % (tt), 6.0 % (ss) and 4.9 % (ff) after a 1 mV step in series at its feedback gate, against the 23 % that 45 degrees gives a two-pole loop.
 

@@ -66,7 +66,7 @@ Full-size sense copies doubled the return-loop gain and the loop rang. Half copi
 0.2 V of shunt degeneration left the X follower in triode at 3.0 V and -40 C. 0.12 V of degeneration and wider shunts restored it.
 
 ## Offset samples read through a failed operating point
-Three of 30 offset samples read 88 to 136 mV while the rest stayed within 19 mV. In those samples the DC operating point failed and ngspice's transient fallback left the DCVC nodes unsettled. The offset bench now reads the output from a settled 150 us transient, and the sigma is 7.7 mV. It later read the output after a 300 us power-up. It now reads the operating point that the generated hints start, and holds it for 20 us, stopping if the output moves by 0.1 mV. The 30 samples at tt gave the same offsets as the power-up, within 0.03 uV (`signoff sim` of offset on the tree of 857a212, against the sign-off run of 857a212).
+Three of 30 offset samples read 88 to 136 mV while the rest stayed within 19 mV. In those samples the DC operating point failed and ngspice's transient fallback left the DCVC nodes unsettled. The offset bench now reads the output from a settled 150 us transient, and the sigma is 7.7 mV. It later read the output after a 300 us power-up. It now reads the operating point that the generated hints start, and holds it for 20 us, stopping if the output moves by 0.1 mV. The 30 samples at tt gave the same offsets as the power-up, within 0.03 uV (`signoff sim` of offset with the new deck on the circuits of 857a212, against the power-up deck in the sign-off run of 857a212).
 
 ## Trim search read 253 kHz at code 0
 One THD mismatch sample stopped its trim search with f0 falling with code. Its operating point had failed (singular-matrix warnings in vb_gen and a refbuf during gmin stepping, then failed source stepping), and the transient fallback left the loops unsettled, so the AC run was taken about a wrong state. The filter benches now include benches/nodeset.inc, which sets nodeset hints on Va, Vb, the Z, X and output nodes. The same sample then converges directly and reads 86.2 kHz at code 0.
