@@ -26,7 +26,7 @@ signoff:
 	done
 
 # hints for the first seed of every trim search, from the seed at tt on the extracted core1 and on the schematic
-hints:
+hints: layout build/layout/core1_lvs.spice
 	signoff sim signoff/redtow.toml ac --corner tt --samples 0 --out build/hints/extracted
 	tclsh tools/bench.tcl ac --corner tt --dir build/hints/schematic
 	tclsh tools/hints.tcl benches/hints.inc benches/nodeset.inc build/hints/extracted/spec/ac/tt/seed.txt build/hints/schematic/seed.txt
