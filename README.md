@@ -88,7 +88,7 @@ Figures from `signoff run signoff/redtow.toml` on commit 9902e74 (35.4 min on 8 
 | phase margin of each DCVC's Z common-mode loop, the worse of its own Z capacitance and 150 pF at each Z node | at least 45 | 77.43 | deg | ss | 77.43 | 83.11 | met on the schematic |
 <!-- end of results -->
 
-Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The fresh-clone CI run of 770369f gave the same figures to the printed digit in both configurations, apart from the temperature ends, which it ran as one row (f0_cold_hot) in separate runs at -40 C and 105 C. The one-run figures lie within 4.5 Hz of those, sample by sample, the operating point's tolerance. Every sample keeps 97.48 to 99.72 kHz at 105 C and 99.83 to 102.26 kHz at -40 C with its 27 C code. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.15 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 65.8 to 71.9 degrees of phase margin at 15.5 to 20.9 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.7 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The thd_mismatch row gives -60.33 dBc at worst (ff sample 5), and the offset sigma is 4.63 mV. The triode margin is 207.2 mV at ss and 164 to 235 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.80 to 2.96 V, the most at ff on a DCVC1 rescue follower, and at the other corners on the Vb pull-down, gate on pdn at vss and drain on Vb) and with vref absent (2.59 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.803 to 0.849 mA over the corners, and the analog supply switch drops 7.0 to 15.8 mV of it. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match).
+Every binding and own row is met at every corner in that run, and every mismatch sample gives a value, so the run ends in SIGNOFF PASS, and so does `signoff run signoff/core1.toml`. The fresh-clone CI run of 4363dee gave the same values, and that of 770369f the same figures to the printed digit in both configurations, apart from the temperature ends, which it ran as one row (f0_cold_hot) in separate runs at -40 C and 105 C. The one-run figures lie within 4.5 Hz of those, sample by sample, the operating point's tolerance. Every sample keeps 97.48 to 99.72 kHz at 105 C and 99.83 to 102.26 kHz at -40 C with its 27 C code. The servo bench of that run gives k of 3.04 at tt, 3.22 at ss and 3.32 at ff, where the k loop takes d = 0.08, 0.08 and 0.24 V off Vb, and 2.15 at ss_hot, where the 2.88 V ceiling binds and d rests at 0. Va lies at 2.40 to 2.55 V and Vb at 2.64 to 2.88 V, so each input leg is loaded by about 6.4 kohm at ff to 9.9 kohm at ss_hot. The k loop has 65.8 to 71.9 degrees of phase margin at 15.5 to 20.9 kHz, three to four times under the Va servo, and with it the noise is 70.2 to 87.7 uV on the extracted core1, the most at tt, against the own noise_margin row's 100 uV and the specification's 120 uV. The stretch noise row (80 uV) is met only at ss, and the stretch THD row (-65 dBc) at every corner. The thd_mismatch row gives -60.33 dBc at worst (ff sample 5), and the offset sigma is 4.63 mV. The triode margin is 207.2 mV at ss and 164 to 235 mV at the other corners. Every MOS of the filter stays within 3.3 V between gate and source or drain in the settled state (2.80 to 2.96 V, the most at ff on a DCVC1 rescue follower, and at the other corners on the Vb pull-down, gate on pdn at vss and drain on Vb) and with vref absent (2.59 to 3.17 V, the most at the k loop's input XM17 at ff), as the rows oxide_v and oxide_v_noref show, and the document "Device ratings" gives the device behind each figure. The supply current is 0.803 to 0.849 mA over the corners, and the analog supply switch drops 7.0 to 15.8 mV of it. In the idd bench of that run the vcm pin takes 5.5 to 6.0 uA and the vref pin 9.0 to 11.2 uA. The Verilog-A model agrees with the transistors within 0.19 to 0.25 dB at the four corners (row model_match).
 
 The loops bench of that run powers the whole filter up from 0 V, breaks each feedback loop that no block bench covers at the gates its driver feeds, with core1 extracted, and reads the return ratio by voltage and current injection. DCVC1's X common-mode return has 64.7 to 69.8 degrees of phase margin at 0.60 to 0.93 MHz, DCVC2's 60.3 to 65.4 degrees, the 1.3 V tap buffer 66.7 to 73.4 degrees and the 1.1 V tap buffer 74.0 to 78.4 degrees, the least at ff each time. Where the k loop rests (ss_hot) the Vb regulator has 77.3 degrees, and elsewhere, where the k loop's integrator closes through the same gate, its tap overshoots 1.6 % (tt), 6.0 % (ss) and 4.9 % (ff) after a 1 mV step in series at its feedback gate, against the 23 % that 45 degrees gives a two-pole loop.
 
@@ -136,6 +136,8 @@ The first operating point of every trim search starts Newton from benches/hints.
 ```
 make hints
 ```
+
+The target draws the layout first. On 9902e74 it took 1.5 minutes and gave the same 1,018 nodes within 0.5 mV of the committed file.
 
 A stale file costs time, not accuracy, because a node that no longer exists is ignored with a warning and every deck still solves its own circuit to the same tolerances. With the hints the seed took 4 s at each of the four corners (the ac bench through `signoff sim` on the tree of 857a212), against 16 to 19 s of dynamic gmin stepping in the CI run of 770369f. The ac bench then gave the same f0, |H| at f0 and stopband figures to the printed digit.
 
